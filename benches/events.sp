@@ -13,18 +13,24 @@ vtsel tselx 0 pwl 0 0 180u 0 180.01u 1 200u 1 200.01u 0 280u 0 280.01u 1 300u 1 
 * A 10 ns edge, or a 1 ohm source, stalls ngspice in the pad's clamps at fast_hot.
 vtester force 0 pwl 0 0 240u 0 241u {vdd}
 
+* The antenna diode in the pad's secondary protection held the solver in steps of
+* 1e-17 s whenever ATEST passed 0.1 V (test-mode entry at tt, the tester ramp at
+* fast_hot), with the core settled. A charge tolerance of 1 pC lets the steps grow (0.1 pC still stalled at tt on
+* entering test mode), and the 20 ns step limit of the tran line holds the accuracy.
+.option chgtol=1e-12
+
 .include benches/fixture.sp
 .include benches/dut.sp
 
 .control
-save xdut.vref xdut.ca xdut.cb xdut.xcore.ve xdut.xcore.e2 @n.xdut.xcore.xmcla2.nsg13_hv_nmos[ids] @n.xdut.xcore.xmclb2.nsg13_hv_nmos[ids] xdut.kick
+save xdut.vref xdut.ca xdut.cb xdut.xcore.ve xdut.xcore.e2 xdut.kick
 tran 20n 340u
 let vce = max(xdut.ca - xdut.xcore.ve, xdut.cb - xdut.xcore.e2)
 let vbe_reverse = max(xdut.xcore.ve - xdut.vref, xdut.xcore.e2 - xdut.vref)
 meas tran vce_max_v max vce from=55u to=340u
 meas tran vbe_reverse_max_v max vbe_reverse from=55u to=340u
-let clamp_ua = 1e6*max(abs(@n.xdut.xcore.xmcla2.nsg13_hv_nmos[ids]), abs(@n.xdut.xcore.xmclb2.nsg13_hv_nmos[ids]))
-meas tran clamp_max_ua max clamp_ua from=55u to=340u
+let vbc = max(xdut.vref - xdut.ca, xdut.vref - xdut.cb)
+meas tran vbc_max_v max vbc from=55u to=340u
 meas tran vref_min_v min xdut.vref from=55u to=340u
 meas tran vref_max_v max xdut.vref from=55u to=340u
 meas tran kick_max_v max xdut.kick from=55u to=340u

@@ -1,4 +1,5 @@
 punto-bias loop gain of every feedback loop, probed where each loop has a single path
+.include ip/bias_top.sp
 .include ip/bias_target.sp
 .param tvcode=8 ticode=8 ten=0 tsel=0 vhold=0.5 vforce=0 rforce=1
 vdd vdd 0 {vdd}
@@ -10,18 +11,15 @@ vdd vdd 0 {vdd}
 * miller capacitor returns from n1 to the collector mean without passing pg
 .subckt bias_top_probed vdd vss iout0 iout1 iout2 iout3 atest test_en test_sel tv0 tv1 tv2 tv3 ti0 ti1 ti2 ti3 vref_amp vref cm cm_gate gate_amp gate
 xbias bias_main bias_cm bias_v2i bias_su vdd vss bias
-xcore vref ca cb cm pg tv0 tv1 tv2 tv3 vdd vss bgr_core
-xamp ca cb vref_amp kick bias_main vdd vss amp_main
+xcore vref ca cb cm pg tie tv0 tv1 tv2 tv3 vdd vss bgr_core
+xamp ca cb vref_amp tie bias_main vdd vss amp_main
 xcmfb cm_gate cm vref pg kick bias_cm vdd vss cmfb_amp
-xstart pg vref kick bias_su vdd vss startup
+xstart pg vref kick tie bias_su vdd vss startup
 xv2iamp fb vref gate_amp bias_v2i vdd vss v2i_amp
 xv2i gate fb ti0 ti1 ti2 ti3 pg iref vdd vss v2i
 xsinks iref iout0 iout1 iout2 iout3 copy copy_en vdd vss sinks
 xtmux vref copy atest test_en test_sel copy_en vdd vss tmux
 cwvref vref vss 40f
-cwca ca vss 10f
-cwcb cb vss 10f
-cwcm cm vss 10f
 cwpg pg vss 40f
 cwgate gate vss 20f
 cwfb fb vss 10f
@@ -39,7 +37,8 @@ xdut vdd 0 iout0 iout1 iout2 iout3 atest test_en test_sel tv0 tv1 tv2 tv3 ti0 ti
 * probes, a series source and a shunt current at each opened output
 vpvref vref vref_amp dc 0 ac 0
 ipvref 0 vref dc 0 ac 0
-vpcm cm_gate cm dc 0 ac 0
+* vpcm also steps by 1 mV at 20 us, a closed-loop reference step for the collector mean
+vpcm cm_gate cm dc 0 ac 0 pwl 0 0 20u 0 20.01u 1m
 ipcm 0 cm_gate dc 0 ac 0
 vpgate gate gate_amp dc 0 ac 0
 ipgate 0 gate dc 0 ac 0
@@ -85,6 +84,11 @@ let v2i = -1/(1 - 1/(2*(ac5.i(vpgate)*ac6.v(gate) - ac5.v(gate)*ac6.i(vpgate)) +
 wrdata loop_brokaw.dat brokaw
 wrdata loop_cmfb.dat cmfb
 wrdata loop_v2i.dat v2i
+
+* closed-loop step of the collector mean, 1 mV on its sense input at 20 us
+* It shows the common-mode loop and the miller loop inside cmfb_amp together.
+tran 50n 220u
+wrdata step_cm.dat v(cm)
 
 * brokaw loop again with vref routed to the loaded pad, tester as a voltmeter
 alterparam ten = 1

@@ -11,15 +11,20 @@ vdd vdd 0 pwl 0 0 {tramp} {vdd}
 .include benches/dut.sp
 
 .control
-save xdut.vref xdut.ca xdut.cb xdut.xcore.ve xdut.xcore.e2 @n.xdut.xcore.xmcla2.nsg13_hv_nmos[ids] @n.xdut.xcore.xmclb2.nsg13_hv_nmos[ids] vh0#branch vh1#branch vh2#branch vh3#branch
+save xdut.vref xdut.ca xdut.cb xdut.xcore.ve xdut.xcore.e2 vh0#branch vh1#branch vh2#branch vh3#branch
+* the step follows slow ramps, so a 10 ms ramp stays a few thousand points
 let tstop = tramp + 100u
-tran 20n $&tstop
+let tstep = 20n
+if tramp > 20u
+  let tstep = tramp/1000
+end
+tran $&tstep $&tstop
 let vce = max(xdut.ca - xdut.xcore.ve, xdut.cb - xdut.xcore.e2)
 let vbe_reverse = max(xdut.xcore.ve - xdut.vref, xdut.xcore.e2 - xdut.vref)
 meas tran vce_max_v max vce
 meas tran vbe_reverse_max_v max vbe_reverse
-let clamp_ua = 1e6*max(abs(@n.xdut.xcore.xmcla2.nsg13_hv_nmos[ids]), abs(@n.xdut.xcore.xmclb2.nsg13_hv_nmos[ids]))
-meas tran clamp_max_ua max clamp_ua
+let vbc = max(xdut.vref - xdut.ca, xdut.vref - xdut.cb)
+meas tran vbc_max_v max vbc
 let iout0 = -vh0#branch
 let iout1 = -vh1#branch
 let iout2 = -vh2#branch

@@ -17,8 +17,7 @@ let best = 1e9
 let vcode = -1
 let k = 0
 let tk = 0
-let ratio = 0
-let clampmax = 0
+let offmax = 0
 
 * vref search at 27 C, read on the pin
 option temp=27
@@ -39,6 +38,7 @@ end
 if v(tvfix)[0] > -0.5
   let vcode = v(tvfix)[0]
 end
+
 alterparam tvcode = $&vcode
 
 * normal mode, vref over temperature in 5 C steps
@@ -48,10 +48,8 @@ alterparam ten = 0
 alterparam vforce = 0
 alterparam rforce = 1
 reset
-save all @n.xdut.xcore.xmcla2.nsg13_hv_nmos[ids] @n.xdut.xcore.xmclb2.nsg13_hv_nmos[ids]
 dc temp -40 125 5
 let off = abs(v(xdut.cm) - v(xdut.vref))
-let clampi = 1e6*max(abs(@n.xdut.xcore.xmcla2.nsg13_hv_nmos[ids]), abs(@n.xdut.xcore.xmclb2.nsg13_hv_nmos[ids]))
 let k = 0
 while k < length(off)
   if off[k] > 0.1
@@ -59,21 +57,19 @@ while k < length(off)
     let tk = -40 + 5*k
     echo "tc: collector mean off vref at $&tk C"
   end
-  if clampi[k] > clampmax
-    let clampmax = clampi[k]
+  if off[k] > offmax
+    let offmax = off[k]
   end
   let k = k + 1
 end
 let vref = v(xdut.vref)
-* the MPA/MPB current ratio at 25 C, sweep point 13
-let ratio = (v(vdd)[13] - v(xdut.xcore.sa)[13])/(v(vdd)[13] - v(xdut.xcore.sb)[13])
 if const.failed = 0
   wrdata tc.dat vref
 else
   echo "tc: the core left its operating point"
 end
 echo "trim_v_code = $&vcode"
-echo "mpa_mpb_ratio_25c = $&ratio"
-echo "clamp_max_ua = $&const.clampmax"
+let offmv = 1000*const.offmax
+echo "cm_offset_max_mv = $&offmv"
 .endc
 .end

@@ -6,11 +6,12 @@ xmbn pb bias vss vss sg13_hv_nmos w=1u l=4u
 xmbp pb pb vdd vdd sg13_hv_pmos w=2u l=4u
 xmta sa pb vdd vdd sg13_hv_pmos w=2u l=4u
 xmtb sb pb vdd vdd sg13_hv_pmos w=2u l=4u
-xmt2 s2 pb vdd vdd sg13_hv_pmos w=9u l=4u
+xmt2 s2 pb vdd vdd sg13_hv_pmos w=14u l=4u     $ 3.5 uA, with the 0.76 preset it spans 0.76 to 1.5 of the core branch current
 
 * pmos input pair on split tails, the resistor between them sets gm near 2.5 uS
-xm1 d1 mean sa vdd sg13_hv_pmos w=10u l=4u
-xm2 n1 ref sb vdd sg13_hv_pmos w=10u l=4u
+* each input in a well of its own on its source, as in amp_main
+xm1 d1 mean sa sa sg13_hv_pmos w=10u l=4u
+xm2 n1 ref sb sb sg13_hv_pmos w=10u l=4u
 xrs sa sb vss rppd w=0.5u l=2500u
 
 * nmos mirror load, n1 referred to vss so supply ramps do not drag the collectors
@@ -29,12 +30,14 @@ xmcap n1 n1 d1 vss sg13_hv_nmos w=4u l=1u
 * n1 is tied to d1 rather than to a rail, because the miller capacitor would drag the collectors with it
 xmhold n1 hold d1 vss sg13_hv_nmos w=1u l=0.5u
 
-* steering stage, at most 0.45 of the core branch current is taken from pg
-* degenerated to about 4 uS, which keeps the local miller loop through the collectors slow
+* steering stage, up to 0.75 of the core branch current is taken from pg
+* degenerated to about 8 uS, which keeps the local miller loop through the collectors slow
+* The stage steers its whole tail within the swing limits of n1 at every corner. With
+* twice the degeneration a mismatch sample ran out of range at 125 C on the slow corner.
 xm5 nd n1 s5 vdd sg13_hv_pmos w=10u l=2u
 xm6 vss d1 s6 vdd sg13_hv_pmos w=10u l=2u
-xr5 s2 s5 vss rppd w=0.5u l=400u
-xr6 s2 s6 vss rppd w=0.5u l=400u
+xr5 s2 s5 vss rppd w=0.5u l=200u
+xr6 s2 s6 vss rppd w=0.5u l=200u
 xmnd nd nd vss vss sg13_hv_nmos w=2u l=4u
 xmnm out nd vss vss sg13_hv_nmos w=2u l=4u
 

@@ -1,10 +1,10 @@
-.subckt startup pg vb kick bias vdd vss
+.subckt startup pg vb kick tie bias vdd vss
 
-* preset, 0.8 of the core branch current through a replica of mpa
+* preset, 0.76 of the core branch current through a replica of mpa
 * The bias current and the core current track only to about 10 % over process and
 * temperature, and cmfb_amp can only add to the preset, so the preset stays well below one.
-xmbn bias bias vss vss sg13_hv_nmos w=4u l=4u
-xmpre pg bias vss vss sg13_hv_nmos w=4u l=4u
+xmbn bias bias vss vss sg13_hv_nmos w=8u l=8u   $ 64 um2, the pair's mismatch is the preset's largest error
+xmpre pg bias vss vss sg13_hv_nmos w=7u l=8u    $ 3.5 uA against 4.6 uA in each core branch
 xmrep pg pg srep vdd sg13_hv_pmos w=8u l=4u
 xrrep vdd srep vss rppd w=0.5u l=115u
 
@@ -16,6 +16,22 @@ xckick vdd kick cap_cmim w=20u l=20u
 * kick inverter
 xminp kickb kick vdd vdd sg13_hv_pmos w=1u l=1u
 xminn kickb kick vss vss sg13_hv_nmos w=1u l=1u
+
+* collector tie, released about a microsecond after the kick
+* The sources need a few hundred ns to come on from the preset, and collectors released
+* with them still off fell into saturation under the kicked vb. The delay node is
+* squared up by an inverter. The second stage lets the tie fall slowly, so the switch
+* charge and the amp_main output stage reach vb over a few hundred ns, where the Brokaw
+* loop takes them up. A 30 ns fall threw vb by 85 mV and stopped the solver in Q1.
+xmtp tdly kickb vdd vdd sg13_hv_pmos w=1u l=0.5u
+xmtn tdly kickb ntd vss sg13_hv_nmos w=1u l=1u
+xmtd ntd bias vss vss sg13_hv_nmos w=1u l=8u   $ 0.5 uA from the 4 uA diode
+xctie tdly vss cap_cmim w=17.5u l=17.5u         $ 0.46 pF, at least 1 us to the inverter threshold at fast_hot
+xmt1p tieb tdly vdd vdd sg13_hv_pmos w=1u l=1u
+xmt1n tieb tdly vss vss sg13_hv_nmos w=1u l=1u
+xmt2p tie tieb vdd vdd sg13_hv_pmos w=2u l=0.5u
+xmt2n tie tieb nt2 vss sg13_hv_nmos w=1u l=0.5u
+xmt2d nt2 bias vss vss sg13_hv_nmos w=1u l=8u  $ 0.5 uA, the tie lets go over about 200 ns
 
 * hold pg at vdd while kicked
 xmhold pg kickb vdd vdd sg13_hv_pmos w=4u l=0.5u

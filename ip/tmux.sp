@@ -57,10 +57,13 @@ xn19 cdly cd1 vss vss sg13_hv_nmos w=1u l=0.45u ; logic size
 
 * vref path
 * The isolator is 1 Mohm so that a tester left at 0 V or at vdd draws under
-* 3 uA from vref, which its amplifier can source and sink.
-xn20 vx gv vref vss sg13_hv_nmos w=1u l=0.45u ; small, ron is negligible here
-xp20 vx gvb vref vdd sg13_hv_pmos w=1u l=0.4u ; small, ron is negligible here
-xr1 vx atest vss rppd w=0.5u l=120u b=15 ; isolator, 1 mohm
+* 3 uA from vref, which its amplifier can source and sink. It sits on the vref side
+* of the switch, so the switch's own charge and the precharge of its pad-side node
+* reach vref only through the isolator. With the isolator on the pad side, closing
+* the path with the pad at vdd pulled vref down by 0.2 V within a nanosecond.
+xr1 vref vi vss rppd w=0.5u l=120u b=15 ; isolator, 1 mohm
+xn20 atest gv vi vss sg13_hv_nmos w=1u l=0.45u ; small, ron is negligible here
+xp20 atest gvb vi vdd sg13_hv_pmos w=1u l=0.4u ; small, ron is negligible here
 
 * copy path
 xn21 atest gc copy vss sg13_hv_nmos w=10u l=0.5u ; 180 ohm at 20 uA

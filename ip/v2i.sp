@@ -2,7 +2,7 @@
 
 * main rI length
 * one micron of lmain is about 1 kohm of rI at typical
-.param lmain=87.8u
+.param lmain=90.4u
 
 * pass device and copy
 xrs0 vdd s0 vss rppd w=0.5u l=100u             $ about 0.5 v drop, sets the mirror ratio
@@ -20,21 +20,21 @@ xr2 r2 r3 vss rppd w=1u l={lmain}
 xr3 r3 nb0 vss rppd w=1u l={lmain}
 
 * trim segments, msb at the vss end
-xu0 nb0 nb1 vss rppd w=1u l=8.7u                $ unit, 2.1 % of rI
-xu1 nb1 u1 vss rppd w=1u l=8.7u
-xu2 u1 nb2 vss rppd w=1u l=8.7u
-xu3 nb2 u3 vss rppd w=1u l=8.7u
-xu4 u3 u4 vss rppd w=1u l=8.7u
-xu5 u4 u5 vss rppd w=1u l=8.7u
-xu6 u5 nb3 vss rppd w=1u l=8.7u
-xu7 nb3 u7 vss rppd w=1u l=8.7u                $ msb, eight units
-xu8 u7 u8 vss rppd w=1u l=8.7u
-xu9 u8 u9 vss rppd w=1u l=8.7u
-xu10 u9 u10 vss rppd w=1u l=8.7u
-xu11 u10 u11 vss rppd w=1u l=8.7u
-xu12 u11 u12 vss rppd w=1u l=8.7u
-xu13 u12 u13 vss rppd w=1u l=8.7u
-xu14 u13 vss vss rppd w=1u l=8.7u
+xu0 nb0 nb1 vss rppd w=1u l=7.4u                $ unit, 2.1 % of rI
+xu1 nb1 u1 vss rppd w=1u l=7.4u
+xu2 u1 nb2 vss rppd w=1u l=7.4u
+xu3 nb2 u3 vss rppd w=1u l=7.4u
+xu4 u3 u4 vss rppd w=1u l=7.4u
+xu5 u4 u5 vss rppd w=1u l=7.4u
+xu6 u5 nb3 vss rppd w=1u l=7.4u
+xu7 nb3 u7 vss rppd w=1u l=7.4u                $ msb, eight units
+xu8 u7 u8 vss rppd w=1u l=7.4u
+xu9 u8 u9 vss rppd w=1u l=7.4u
+xu10 u9 u10 vss rppd w=1u l=7.4u
+xu11 u10 u11 vss rppd w=1u l=7.4u
+xu12 u11 u12 vss rppd w=1u l=7.4u
+xu13 u12 u13 vss rppd w=1u l=7.4u
+xu14 u13 vss vss rppd w=1u l=7.4u
 
 * segment switches
 xs0 nb0 on0 nb1 vss sg13_hv_nmos w=40u l=0.45u  $ four in series stay near 0.14 % of rI

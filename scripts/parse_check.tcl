@@ -9,6 +9,7 @@ file mkdir $folder
 set init [open [file join $folder .spiceinit] w]
 puts $init "set num_threads=1"
 puts $init "set ngbehavior=hsa"
+puts $init "setcs sourcepath = ( \$sourcepath $root )"
 foreach library [lsort [glob [file join $kit libs.tech ngspice osdi *.osdi]]] {
     puts $init "osdi $library"
 }
@@ -20,9 +21,9 @@ foreach {file section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.
     puts $deck ".lib [file join $models $file] $section"
 }
 puts $deck ".include [file join $kit libs.ref sg13g2_io spice sg13g2_io.spi]"
-foreach block [lsort [glob [file join $root ip *.sp]]] {
-    puts $deck ".include $block"
-}
+# bias_top pulls in every leaf
+puts $deck ".include [file join $root ip bias_top.sp]"
+puts $deck ".include [file join $root ip bias_target.sp]"
 puts $deck ".param vdd=3.3"
 puts $deck "vdd vdd 0 {vdd}"
 puts $deck "xdut vdd 0 o0 o1 o2 o3 atest 0 0 0 0 0 vdd 0 0 0 vdd bias_top"
@@ -54,4 +55,9 @@ if {[llength $problems] > 0} {
     puts "parse_check: [llength $problems] netlist errors"
     exit 1
 }
-puts "parse_check: [llength [glob [file join $root ip *.sp]]] netlists load"
+set included [regexp -all -line {^\.include ip/} [exec cat [file join $root ip bias_top.sp]]]
+if {$included != [llength [glob [file join $root ip *.sp]]] - 2} {
+    puts "parse_check: bias_top includes $included leaves, ip/ holds [llength [glob [file join $root ip *.sp]]] files"
+    exit 1
+}
+puts "parse_check: bias_top and its $included leaves load"

@@ -1,10 +1,56 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/records.tcl  (from the project's root; writes doc/records.md)
+# usage: tclsh scripts/records.tcl [crossings] [--samples N] [--corners A,B] [--doc FILE]  (from the project's root)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set config signoff/bias.toml
-set corners {slow_cold fast_hot}
-set rows {}
+set records_config records/records.toml
+set crossings_config records/crossings.toml
+set limits_file signoff/bias.limits.toml
+set out build/records
+# the project's own draw, so the records never share the samples that signoff's rows draw in CI
+set seed 1729
+set samples 50
+set chosen {}
+set doc doc/records.md
+set part records
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/records.tcl \[crossings\] \[--samples N\] \[--corners A,B\] \[--doc FILE\]"
+    exit 2
+}
+
+# options
+set arguments $argv
+if {[lindex $arguments 0] eq "crossings"} {
+    set part crossings
+    set arguments [lrange $arguments 1 end]
+}
+if {[llength $arguments] % 2 != 0} {
+    usage
+}
+foreach {option value} $arguments {
+    switch -- $option {
+        --samples {
+            if {![string is integer -strict $value] || $value < 2} {
+                usage
+            }
+            set samples $value
+        }
+        --corners {
+            set chosen [split $value ,]
+            if {"" in $chosen} {
+                usage
+            }
+        }
+        --doc {
+            set doc $value
+        }
+        default {
+            usage
+        }
+    }
+}
+set invocation [expr {[llength $argv] > 1 || ([llength $argv] == 1 && $part ne "crossings")
+        ? "tclsh scripts/records.tcl [join $argv]" : "make $part"}]
 
 proc tool {script args} {
     global root
@@ -21,101 +67,688 @@ proc value {text name} {
     return $number
 }
 
-# one signoff sim of one bench at one corner, nominal devices; the run folders it left
-proc simulate {bench corner at} {
-    global config root
-    set command [list signoff sim $config $bench --corner $corner --samples 0 --at $at]
-    puts "records: [join $command]"
-    catch {exec {*}$command 2>@1} output
-    set folders [lsort [glob -nocomplain -type d \
-            [file join $root build signoff bias.sim.$bench spec $bench *]]]
-    if {[llength $folders] == 0} {
-        return -code error "no run folder: [lindex [split [string trim $output] \n] end]"
-    }
-    return $folders
+proc show {number} {
+    return [format %.4g $number]
 }
 
-# the first error that ngspice logged, for a failed record
-proc reason {folder message} {
-    set log [file join $folder run.log]
-    if {[file isfile $log]} {
-        set channel [open $log]
+proc cell {text} {
+    return [string map {| \\| \n " "} [string range $text 0 199]]
+}
+
+# toml reader for flat tables
+
+proc toml_value {raw where} {
+    if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $raw -> text]} {
+        return $text
+    }
+    regsub {\s*#[^"]*$} $raw "" raw
+    if {$raw in {true false}
+            || [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $raw]
+            || [regexp {^\{.*\}$} $raw]} {
+        return $raw
+    }
+    if {[regexp {^\[(.*)\]$} $raw -> body]} {
+        set items {}
+        foreach item [split $body ,] {
+            set item [string trim $item]
+            if {[regexp {^"([^"\\]*)"$} $item -> text]} {
+                lappend items $text
+            } elseif {$item ne ""} {
+                lappend items $item
+            }
+        }
+        return $items
+    }
+    return -code error "$where: value not read: $raw"
+}
+
+# every [[KIND]] table of the file, each a dict
+proc toml_tables {path kind} {
+    if {[catch {open $path} channel]} {
+        return -code error "$path: cannot open"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set tables {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[?(\w+)\]\]?\s*(#.*)?$} $text -> name]} {
+            if {$inside} {
+                lappend tables $current
+            }
+            set inside [expr {$name eq $kind && [string range $text 0 1] eq "\[\["}]
+            set current {}
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(\S.*)$} $text -> key raw]} {
+            return -code error "$path line $number: not read: $text"
+        }
+        set raw [toml_value $raw "$path line $number"]
+        if {$inside} {
+            dict set current $key $raw
+        }
+    }
+    if {$inside} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# the locked, binding rows on a figure: the limit as text, max or min for the worst, the bounds
+proc limit {figure} {
+    global limits_file
+    set texts {}
+    set sides {}
+    set bounds {}
+    foreach row [toml_tables $limits_file spec] {
+        if {![dict exists $row figure] || [dict get $row figure] ne $figure
+                || ([dict exists $row stretch] && [dict get $row stretch])} {
+            continue
+        }
+        set words {}
+        if {[dict exists $row min]} {
+            lappend words "at least [dict get $row min]"
+            lappend sides min
+            lappend bounds [dict get $row min]
+        }
+        if {[dict exists $row max]} {
+            lappend words "at most [dict get $row max]"
+            lappend sides max
+            lappend bounds [dict get $row max]
+        }
+        lappend texts [join $words " and "]
+    }
+    if {[llength $texts] == 0} {
+        return -code error "no locked row on $figure in $limits_file"
+    }
+    set sides [lsort -unique $sides]
+    if {[llength $sides] != 1} {
+        return -code error "$figure has rows with a min and with a max"
+    }
+    return [list [join [lsort -unique $texts] "; "] $sides [lsort -unique -real $bounds]]
+}
+
+proc outside {figure number} {
+    global limits_file
+    foreach row [toml_tables $limits_file spec] {
+        if {[dict exists $row figure] && [dict get $row figure] eq $figure
+                && !([dict exists $row stretch] && [dict get $row stretch])} {
+            if {([dict exists $row max] && $number > [dict get $row max])
+                    || ([dict exists $row min] && $number < [dict get $row min])} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# runs
+
+# one signoff sim; the printed lines, or the error of a command that could not start
+proc simulate {folder config benches corners args} {
+    global out
+    set command [list signoff sim $config {*}$benches --corner [join $corners ,] {*}$args -j 2 \
+            --out [file join $out $folder]]
+    puts "records: [join $command]"
+    catch {exec {*}$command 2>@1} output
+    regsub {\n?child process exited abnormally$} $output "" output
+    file mkdir [file join $out $folder]
+    set channel [open [file join $out $folder signoff.log] w]
+    puts $channel $output
+    close $channel
+    return [list [join $command] $output]
+}
+
+# run folders of a bench: corner, condition and sample parsed from each folder's name
+proc runs {folder bench corners} {
+    global out
+    set found {}
+    foreach path [lsort -dictionary [glob -nocomplain -type d [file join $out $folder spec $bench *]]] {
+        set tail [file tail $path]
+        set corner ""
+        foreach name $corners {
+            if {($tail eq $name || [string first ${name}_ $tail] == 0)
+                    && [string length $name] > [string length $corner]} {
+                set corner $name
+            }
+        }
+        if {$corner eq ""} {
+            continue
+        }
+        set rest [string range $tail [string length $corner] end]
+        set condition ""
+        set sample ""
+        regexp {^_([a-z]+_[-+0-9.e]+)} $rest -> condition
+        regexp {_sample_([0-9]+)$} $rest -> sample
+        lappend found [list $corner $condition $sample $path]
+    }
+    return $found
+}
+
+# a run that signoff never started, with the last line that signoff printed
+proc missing {output} {
+    set line [lindex [split [string trim $output] \n] end]
+    return [expr {$line eq "" ? "no run folder" : "no run folder ([cell $line])"}]
+}
+
+set error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Warning from checkvalid|^Too (few|many) parameters for subcircuit}
+set measure_pattern {^\s*(error: measure\s|\.?meas(ure)?\s+\w+\s+\S+.*failed!)}
+
+# the first ngspice error or the bench's own failure line, or "" for a clean run
+proc failure {path bench} {
+    global error_pattern measure_pattern
+    set log [file join $path run.log]
+    if {[catch {open $log} channel]} {
+        return "no run.log"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[regexp -nocase $measure_pattern $line]} {
+            continue
+        }
+        if {[regexp $error_pattern $line] || [string match "$bench: *" $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# one figure of a clean run, from its data files or its printed lines
+proc figure {path name {start 10e-6}} {
+    switch -- $name {
+        tc_ppm {
+            return [value [tool boxtc.tcl [file join $path tc.dat]] tc_ppm]
+        }
+        settle_us {
+            return [value [tool settle.tcl [file join $path settle.dat] $start] settle_us]
+        }
+    }
+    if {[catch {value [tool printed.tcl [file join $path run.log] $name] $name} number]} {
+        set message $number
+        set post [file join $path post.log]
+        if {![file isfile $post]} {
+            return -code error $message
+        }
+        if {![catch {value [tool printed.tcl $post $name] $name} number]} {
+            return $number
+        }
+        set message "$name was not printed"
+        set channel [open $post]
         foreach line [split [read $channel] \n] {
-            if {[regexp {^(Error|.*Timestep too small|.*aborted)} $line]} {
-                close $channel
-                return "$message ([string trim $line])"
+            if {[string trim $line] ne "" && ![regexp {^\w+ = \S+$} $line]} {
+                set message "$message ([string trim $line])"
+                break
             }
         }
         close $channel
+        return -code error $message
     }
-    return $message
+    return $number
 }
 
-proc record {bench corner condition figures} {
-    lappend ::rows [list $bench $corner $condition $figures]
+proc table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
 }
 
-# psr and tc at TRIM_V 0000, 1111 and the searched code
-foreach corner $corners {
-    foreach bench {psr tc} {
-        if {[catch {simulate $bench $corner tvfix=-1,0,15} folders]} {
-            record $bench $corner "every code" "failed: $folders"
+proc today {} {
+    return [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+}
+
+# trim codes at the extremes: psr and tc at TRIM_V 0000, 1111 and the searched code
+
+proc codes_section {corners} {
+    global records_config
+    lassign [simulate codes $records_config {psr tc} $corners --samples 0 --at tvfix=-1,0,15] command output
+    set rows {}
+    foreach corner $corners {
+        foreach bench {psr tc} {
+            set found [runs codes $bench $corners]
+            foreach fixed {-1 0 15} {
+                set condition searched
+                if {$fixed >= 0} {
+                    set condition [format %04b $fixed]
+                }
+                set path ""
+                foreach run $found {
+                    lassign $run where setting
+                    if {$where eq $corner && [regexp {^tvfix_(-?[0-9]+)} $setting -> code] && $code == $fixed} {
+                        set path [lindex $run 3]
+                    }
+                }
+                if {$path eq ""} {
+                    lappend rows [list $bench $corner $condition "failed: [missing $output]" ""]
+                    continue
+                }
+                set name "$bench/[file tail $path]"
+                set reason [failure $path $bench]
+                if {$reason ne ""} {
+                    lappend rows [list $bench $corner $condition "failed: [cell $reason]" $name]
+                    continue
+                }
+                if {[catch {
+                    set code [figure $path trim_v_code]
+                    if {$bench eq "psr"} {
+                        set result "code $code, [show [figure $path psr_db]] dB at 100 Hz,\
+                                [show [figure $path psr_1khz_db]] dB at 1 kHz"
+                    } else {
+                        set result "code $code, [show [figure $path tc_ppm]] ppm/C"
+                    }
+                } message]} {
+                    set result "failed: [cell $message]"
+                }
+                lappend rows [list $bench $corner $condition $result $name]
+            }
+        }
+    }
+    return [join [list "## Trim codes at the extremes" "" \
+            "PSR and the box-method TC of VREF with TRIM_V held at 0000 and at 1111, beside the code that\
+            the 27 C search picks, with nominal devices. Run on [today] with:" "" "    $command" "" \
+            [table {testbench corner TRIM_V result run} $rows]] \n]
+}
+
+# power-up ramps
+
+proc ramps_section {corners} {
+    global records_config
+    set vce_limit [lindex [limit startup.vce_max_v] 2 0]
+    lassign [simulate ramps $records_config startup $corners --samples 0 --at tramp=1e-7,1e-5,1e-2] command output
+    set found [runs ramps startup $corners]
+    set rows {}
+    set fastest {}
+    foreach corner $corners {
+        foreach ramp {1e-7 1e-5 1e-2} label {"100 ns" "10 us" "10 ms"} {
+            set path ""
+            foreach run $found {
+                lassign $run where setting
+                if {$where eq $corner && [regexp {^tramp_(\S+)$} $setting -> time] && abs($time / $ramp - 1) < 1e-6} {
+                    set path [lindex $run 3]
+                }
+            }
+            if {$path eq ""} {
+                lappend rows [list $corner $label "failed: [missing $output]" "" "" "" ""]
+                if {$ramp == 1e-7} {
+                    lappend fastest [list $corner ""]
+                }
+                continue
+            }
+            set name "startup/[file tail $path]"
+            set reason [failure $path startup]
+            if {$reason ne ""} {
+                lappend rows [list $corner $label "failed: [cell $reason]" "" "" "" $name]
+                if {$ramp == 1e-7} {
+                    lappend fastest [list $corner ""]
+                }
+                continue
+            }
+            set cells {}
+            set margin ""
+            foreach quantity {vce_max_v margin vbc_max_v settle_us} {
+                if {$quantity eq "margin"} {
+                    lappend cells [expr {$margin eq "" ? "" : [format %.0f $margin]}]
+                    continue
+                }
+                if {[catch {figure $path $quantity $ramp} number]} {
+                    lappend cells "no figure: [cell $number]"
+                    continue
+                }
+                if {$quantity eq "vce_max_v"} {
+                    set margin [expr {1000 * ($vce_limit - $number)}]
+                }
+                lappend cells [show $number]
+            }
+            if {$ramp == 1e-7} {
+                lappend fastest [list $corner $margin]
+            }
+            lappend rows [list $corner $label {*}$cells $name]
+        }
+    }
+
+    # the fastest ramp must keep 100 mV under the VCE limit
+    set measured {}
+    set failed {}
+    set short {}
+    foreach entry $fastest {
+        lassign $entry corner margin
+        if {$margin eq ""} {
+            lappend failed $corner
+        } else {
+            lappend measured "[format %.0f $margin] mV at $corner"
+            if {$margin < 100} {
+                lappend short $corner
+            }
+        }
+    }
+    set words {}
+    if {[llength $measured]} {
+        lappend words "Its margin is [join $measured {, }]."
+    }
+    if {[llength $failed]} {
+        lappend words "It has no figure at [join $failed {, }], where the run failed."
+    }
+    if {[llength $short]} {
+        lappend words "The margin is under 100 mV at [join $short {, }]."
+    } elseif {[llength $failed] == 0} {
+        lappend words "The margin is 100 mV or more at every corner run."
+    }
+    return [join [list "## Power-up ramps" "" \
+            "The supply rises from 0 V to the corner's VDD in 100 ns, 10 us or 10 ms, with nominal devices.\
+            Settling is counted from the end of the ramp, into 1 % of the final VREF and output currents\
+            (scripts/settle.tcl). VBC is the largest base-collector forward voltage of Q1 and Q2. The\
+            100 ns ramp is the fastest, and its VCE must stay at least 100 mV under the $vce_limit V limit\
+            of the locked row. [join $words] Run on [today] with:" "" \
+            "    $command" "" \
+            [table [list corner ramp "largest VCE (V)" "margin under $vce_limit V (mV)" "largest VBC (V)" "settling (us)" run] $rows]] \n]
+}
+
+# device currents inside the core
+
+proc core_section {corners} {
+    global records_config
+    lassign [simulate core $records_config core_records $corners --schematic] command output
+    set found [runs core core_records $corners]
+    set names {powerup_clamp_max_ua powerup_vbe_reverse_max_v clamp_max_ua mpa_mpb_ratio_25c}
+    set rows {}
+    foreach corner $corners {
+        set path ""
+        foreach run $found {
+            if {[lindex $run 0] eq $corner} {
+                set path [lindex $run 3]
+            }
+        }
+        if {$path eq ""} {
+            lappend rows [list $corner "failed: [missing $output]" "" "" "" ""]
             continue
         }
-        foreach folder $folders {
-            regexp {tvfix_(-?[0-9]+)} [file tail $folder] -> fixed
-            set condition [expr {$fixed < 0 ? "searched code" : "code [format %04b $fixed]"}]
-            set log [file join $folder run.log]
-            if {[catch {
-                if {$bench eq "psr"} {
-                    set text [tool printed.tcl $log trim_v_code psr_db psr_1khz_db]
-                    set figures "code [value $text trim_v_code], [value $text psr_db] dB at 100 Hz,\
-                            [value $text psr_1khz_db] dB at 1 kHz"
-                } else {
-                    set code [value [tool printed.tcl $log trim_v_code] trim_v_code]
-                    set tc [value [tool boxtc.tcl [file join $folder tc.dat]] tc_ppm]
-                    set figures "code $code, $tc ppm/C"
-                }
-            } message]} {
-                set figures "failed: [reason $folder $message]"
+        set name "core_records/[file tail $path]"
+        set reason [failure $path core_records]
+        if {$reason ne ""} {
+            lappend rows [list $corner "failed: [cell $reason]" "" "" "" $name]
+            continue
+        }
+        set cells {}
+        foreach quantity $names {
+            if {[catch {figure $path $quantity} number]} {
+                lappend cells "no figure: [cell $number]"
+            } elseif {$quantity eq "mpa_mpb_ratio_25c"} {
+                lappend cells [format %.4f $number]
+            } else {
+                lappend cells [show $number]
             }
-            record $bench $corner $condition $figures
         }
+        lappend rows [list $corner {*}$cells $name]
+    }
+    return [join [list "## Device currents in the core" "" \
+            "benches/core_records.sp reads device currents inside bgr_core on the schematic, with nominal\
+            devices: the largest clamp current and reverse base-emitter voltage during a 10 us power-up, the\
+            largest clamp current over a -40 to 125 C sweep, and the MPA to MPB current ratio at 25 C.\
+            Run on [today] with:" "" "    $command" "" \
+            [table {corner {clamp at power-up (uA)} {reverse VBE at power-up (V)} {clamp over temperature (uA)} {MPA/MPB at 25 C} run} $rows]] \n]
+}
+
+# mismatch samples
+
+# one value a line in FOLDER/KEY.txt, and its statistics
+proc spread {folder values key kind} {
+    set file [file join $folder $key.txt]
+    set channel [open $file w]
+    puts $channel "# $key, one sample a line"
+    if {[dict exists $values $key]} {
+        puts $channel [join [dict get $values $key] \n]
+    }
+    close $channel
+    return [tool spread.tcl $file $kind]
+}
+
+proc samples_section {corners} {
+    global records_config samples seed out
+    set figures {tc tc_ppm iout err_pct pad err_pct startup settle_us startup vce_max_v}
+    set codes {tc trim_v_code iout trim_v_code iout trim_i_code pad trim_v_code pad trim_i_code}
+    lassign [simulate samples $records_config {tc iout pad startup} $corners --samples $samples --seed $seed] command output
+    set values_folder [file join $out samples values]
+    file mkdir $values_folder
+
+    # every figure of every sample, or the reason it has none
+    set values [dict create]
+    set failures {}
+    foreach bench {tc iout pad startup} {
+        set wanted {}
+        foreach {source name} [concat $figures $codes] {
+            if {$source eq $bench} {
+                lappend wanted $name
+            }
+        }
+        set found [runs samples $bench $corners]
+        foreach corner $corners {
+            set paths {}
+            foreach run $found {
+                lassign $run where condition sample path
+                if {$where eq $corner && $sample ne ""} {
+                    lappend paths $path
+                }
+            }
+            if {[llength $paths] < $samples} {
+                lappend failures [list $bench $corner "[expr {$samples - [llength $paths]}] samples" \
+                        [join $wanted ", "] [missing $output]]
+            }
+            foreach path $paths {
+                regexp {_sample_([0-9]+)$} [file tail $path] -> sample
+                set reason [failure $path $bench]
+                if {$reason ne ""} {
+                    lappend failures [list $bench $corner $sample [join $wanted ", "] [cell $reason]]
+                    continue
+                }
+                foreach name $wanted {
+                    if {[catch {figure $path $name} number]} {
+                        lappend failures [list $bench $corner $sample $name [cell $number]]
+                    } else {
+                        dict lappend values $bench.$name.$corner $number
+                    }
+                }
+            }
+        }
+    }
+
+    # statistics through scripts/spread.tcl
+    set rows {}
+    foreach {bench name} $figures {
+        lassign [limit $bench.$name] text side
+        foreach corner $corners {
+            set count [expr {[dict exists $values $bench.$name.$corner] ? [llength [dict get $values $bench.$name.$corner]] : 0}]
+            if {[catch {spread $values_folder $values $bench.$name.$corner $side} text_out]} {
+                lappend rows [list $bench.$name $corner $text "$count of $samples" "no statistics: [cell $text_out]" "" ""]
+                continue
+            }
+            set worst [value $text_out worst]
+            set mark [expr {[outside $bench.$name $worst] ? " (fails)" : ""}]
+            lappend rows [list $bench.$name $corner $text "$count of $samples" "[show $worst]$mark" \
+                    [show [value $text_out mean]] [show [value $text_out sigma]]]
+        }
+    }
+
+    set code_rows {}
+    foreach {bench name} $codes {
+        foreach corner $corners {
+            set count [expr {[dict exists $values $bench.$name.$corner] ? [llength [dict get $values $bench.$name.$corner]] : 0}]
+            if {[catch {spread $values_folder $values $bench.$name.$corner code} text_out]} {
+                lappend code_rows [list $name $bench $corner "$count of $samples" "no statistics: [cell $text_out]" "" "" "" "" ""]
+                continue
+            }
+            lappend code_rows [list $name $bench $corner "$count of $samples" [show [value $text_out mean]] \
+                    [show [value $text_out sigma]] [value $text_out lowest] [value $text_out highest] \
+                    "[show [value $text_out low_4sigma]] to [show [value $text_out high_4sigma]]" \
+                    [expr {[value $text_out inside_4sigma] ? "yes" : "no"}]]
+        }
+    }
+
+    set failure_text [expr {[llength $failures] == 0 ? "Every sample gave every figure."
+            : [table {testbench corner sample figures reason} $failures]}]
+    return [join [list "## Mismatch samples" "" \
+            "tc, iout, pad and startup with $samples mismatch samples at each corner, each sample trimmed at\
+            27 C as on the tester. The draw is seed $seed, the project's own, so these samples are not those\
+            of the sign-off rows. Settling is counted from the end of the 10 us ramp. The worst value is\
+            judged against the limit of the locked row, and the sigma is that of the samples (n - 1).\
+            Run on [today] with:" "" "    $command" "" \
+            "Runs are in [file join $out samples spec BENCH CORNER_sample_SEED], and the values behind each\
+            line in [file join $values_folder]." "" \
+            [table {figure corner limit {samples with a figure} worst mean sigma} $rows] "" \
+            "### Samples without a figure" "" $failure_text "" \
+            "### Trim codes" "" \
+            "A code range is usable when the mean +- 4 sigma of the chosen codes lies inside 0 to 15." "" \
+            [table {code testbench corner samples mean sigma lowest highest {mean +- 4 sigma} {inside 0 to 15}} $code_rows]] \n]
+}
+
+# crossings of the specification's ranges
+
+proc crossings_section {corners} {
+    global crossings_config invocation
+    set benches {func psr loops startup events}
+    lassign [simulate crossings $crossings_config $benches $corners] command output
+
+    # figures of the locked, binding rows on these benches, in the order of the file
+    set figures {}
+    foreach row [toml_tables $::limits_file spec] {
+        if {![dict exists $row figure] || ([dict exists $row stretch] && [dict get $row stretch])} {
+            continue
+        }
+        set figure [dict get $row figure]
+        if {[lindex [split $figure .] 0] in $benches && $figure ni $figures} {
+            lappend figures $figure
+        }
+    }
+
+    set notes {}
+    set rows {}
+    foreach figure $figures {
+        lassign [split $figure .] bench name
+        set found [runs crossings $bench $corners]
+        set cells [list $figure [lindex [limit $figure] 0]]
+        foreach corner $corners {
+            set path ""
+            foreach run $found {
+                if {[lindex $run 0] eq $corner} {
+                    set path [lindex $run 3]
+                }
+            }
+            if {$path eq ""} {
+                set reason [missing $output]
+            } else {
+                set reason [failure $path $bench]
+            }
+            if {$reason eq "" && [catch {figure $path $name} number]} {
+                set reason $number
+            }
+            if {$reason ne ""} {
+                set note "$bench at $corner: [cell $reason]"
+                if {$note ni $notes} {
+                    lappend notes $note
+                }
+                lappend cells "failed ([expr {[lsearch -exact $notes $note] + 1}])"
+                continue
+            }
+            lappend cells "[show $number][expr {[outside $figure $number] ? " (fails)" : ""}]"
+        }
+        lappend rows $cells
+    }
+
+    set lines {}
+    set index 0
+    foreach note $notes {
+        lappend lines "[incr index]. $note"
+    }
+    set note_text [expr {[llength $notes] == 0 ? "Every run gave every figure." : [join $lines \n]}]
+    set corner_lines {}
+    foreach table [toml_tables $crossings_config corner] {
+        if {[dict get $table name] in $corners} {
+            lappend corner_lines [list [dict get $table name] [dict get $table process] \
+                    "[dict get $table res], [dict get $table cap], [dict get $table hbt]" \
+                    [dict get $table vdd] [dict get $table temp]]
+        }
+    }
+    return [join [list "## Crossings" "" \
+            "The crossings of the specification's ranges of process, supply and temperature that the\
+            three corners of the sign-off leave out, run once with nominal devices. Passive devices follow\
+            the transistors, except in the four corners that pair skewed transistors with the other\
+            extreme of rppd, cap_cmim and npn13G2. Each value is judged against the limit of the matching\
+            locked row, and a failed run is numbered and given with its reason below the table." "" \
+            [table {corner MOS {res, cap, hbt} {VDD (V)} {temperature (C)}} $corner_lines] "" \
+            "Written by `$invocation` on [today], which runs:" "" "    $command" "" \
+            [table [list figure limit {*}$corners] $rows] "" $note_text] \n]
+}
+
+# the file keeps the other target's part
+
+proc write_doc {part text} {
+    global doc invocation
+    set old ""
+    if {[file isfile $doc]} {
+        set channel [open $doc]
+        set old [read $channel]
+        close $channel
+    }
+    set head $old
+    set tail ""
+    if {[regexp -line -indices {^## Crossings$} $old where]} {
+        set head [string range $old 0 [expr {[lindex $where 0] - 1}]]
+        set tail [string range $old [lindex $where 0] end]
+    }
+    if {$part eq "crossings"} {
+        if {[string trim $head] eq ""} {
+            set head "# Records outside CI\n\n"
+        }
+        set tail "[string trimright $text]\n"
+    } else {
+        set head "[string trimright $text]\n\n"
+    }
+    set channel [open $doc w]
+    puts -nonewline $channel "[string trimright $head]\n\n$tail"
+    close $channel
+}
+
+# the locked rows and the corners are read before any simulation, so a file that cannot be
+# read stops the run at once instead of after hours
+foreach figure {tc.tc_ppm iout.err_pct pad.err_pct startup.settle_us startup.vce_max_v} {
+    limit $figure
+}
+set known {}
+foreach table [toml_tables [expr {$part eq "crossings" ? $crossings_config : $records_config}] corner] {
+    lappend known [dict get $table name]
+}
+foreach corner $chosen {
+    if {$corner ni $known} {
+        puts stderr "records: no corner $corner, the corners are [join $known {, }]"
+        exit 2
     }
 }
 
-# power-up with 1 us and 1 ms supply ramps
-foreach corner $corners {
-    if {[catch {simulate startup $corner tramp=1e-6,1e-3} folders]} {
-        record startup $corner "both ramps" "failed: $folders"
-        continue
-    }
-    foreach folder $folders {
-        regexp {tramp_([0-9.e+-]+)} [file tail $folder] -> ramp
-        set condition "[expr {$ramp < 1e-5 ? "1 us" : "1 ms"}] ramp"
-        set log [file join $folder run.log]
-        if {[catch {
-            set text [tool printed.tcl $log vce_max_v vbe_reverse_max_v clamp_max_ua]
-            set settle [value [tool settle.tcl [file join $folder settle.dat] $ramp] settle_us]
-            set figures "settles in $settle us, VCE at most [value $text vce_max_v] V,\
-                    reverse VBE at most [value $text vbe_reverse_max_v] V, clamp at most [value $text clamp_max_ua] uA"
-        } message]} {
-            set figures "failed: [reason $folder $message]"
-        }
-        record startup $corner $condition $figures
-    }
+if {$part eq "crossings"} {
+    set corners [expr {[llength $chosen] ? $chosen : $known}]
+    write_doc crossings [crossings_section $corners]
+    puts "records: crossings written to $doc"
+    exit 0
 }
 
-# the record
-set channel [open [file join $root doc records.md] w]
-puts $channel "# Records outside CI\n"
-puts $channel "This file is written by \`make records\` (scripts/records.tcl), which runs \`signoff sim signoff/bias.toml\`\
-        on schematics with nominal devices and reduces each run with the scripts under scripts/.\
-        It was last run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. A failed run is listed with its reason.\n"
-puts $channel "| testbench | corner | condition | result |"
-puts $channel "|---|---|---|---|"
-foreach row $rows {
-    puts $channel "| [join $row { | }] |"
-}
-close $channel
-puts "records: doc/records.md, [llength $rows] rows"
+set extremes [expr {[llength $chosen] ? $chosen : {slow_cold fast_hot}}]
+set corners [expr {[llength $chosen] ? $chosen : {tt slow_cold fast_hot}}]
+set sections [list [codes_section $extremes] [ramps_section $corners] [core_section $corners] \
+        [samples_section $corners]]
+set intro "# Records outside CI
+
+These records are simulations of the schematics in ip/ that CI does not run, because they take hours.\
+They were written by `$invocation`, and the crossings section by `make crossings`. Each section names\
+the command that made it and the date of its run, and each figure names its run folder under the\
+command's --out folder. A run that failed is listed with the first ngspice error or the testbench's own\
+failure line from its run.log."
+write_doc records [join [list $intro {*}$sections] \n\n]
+puts "records: written to $doc"

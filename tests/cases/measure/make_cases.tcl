@@ -193,6 +193,54 @@ proc make_synthetic {directory} {
     }
     write_case $directory settle_zero.txt "1 V falling to 0 V at 5 us" $lines
 
+    # spread of samples
+    set rising {-1 0.5 2.5 3 4}
+
+    global pi
+    # step responses: second order with damping zeta overshoots by exp(-pi zeta / sqrt(1 - zeta^2))
+    foreach {case zeta high low} {step_rising 0.5 1.0 0.2 step_falling 0.3 0.2 1.0} {
+        set rows {}
+        set wn [expr {2 * $pi * 20e3}]
+        set wd [expr {$wn * sqrt(1 - $zeta * $zeta)}]
+        for {set index 0} {$index <= 4000} {incr index} {
+            set time [expr {$index * 50e-9}]
+            if {$time < 10e-6} {
+                lappend rows [plain $time $low]
+            } else {
+                set t [expr {$time - 10e-6}]
+                set response [expr {1 - exp(-$zeta * $wn * $t) * (cos($wd * $t) + $zeta / sqrt(1 - $zeta * $zeta) * sin($wd * $t))}]
+                lappend rows [plain $time [expr {$low + ($high - $low) * $response}]]
+            }
+        }
+        write_case $directory $case.txt "second-order step at 10 us, zeta $zeta, from $low to $high" $rows
+    }
+    set rows {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 0.5e-6}]
+        set value [expr {$time < 10e-6 ? 0.5 : 0.5 + 0.1 * (1 - exp(-($time - 10e-6) / 20e-6))}]
+        lappend rows [plain $time $value]
+    }
+    write_case $directory step_single_pole.txt "single-pole step at 10 us, no overshoot" $rows
+    set flat {}
+    for {set index 0} {$index <= 100} {incr index} {
+        lappend flat [plain [expr {$index * 1e-6}] 0.7]
+    }
+    write_case $directory step_flat.txt "no step at all" $flat
+    write_case $directory step_garbled.txt "step_single_pole with a damaged value" [lreplace $rows 30 30 "15e-6 0.5x"]
+    write_case $directory spread_rising.txt "five samples, lowest first, highest last" $rising
+    write_case $directory spread_falling.txt "spread_rising in the other order" [lreverse $rising]
+    write_case $directory spread_one.txt "a single sample" {2.5}
+    write_case $directory spread_garbled.txt "spread_rising with a damaged value" [lreplace $rising 2 2 2.5O]
+    write_case $directory spread_nan.txt "spread_rising with a nan" [lreplace $rising 2 2 nan]
+    set codes {6 7 8 8 9 10}
+    write_case $directory spread_codes_rising.txt "trim codes, lowest first, highest last" $codes
+    write_case $directory spread_codes_falling.txt "spread_codes_rising in the other order" [lreverse $codes]
+    write_case $directory spread_codes_low.txt "trim codes near 0" {1 2 3 2 1 3}
+    write_case $directory spread_codes_high.txt "trim codes near 15" {13 14 15 14 13 15}
+    write_case $directory spread_codes_half.txt "a code between two steps" {7 8 7.5 8}
+    write_case $directory spread_codes_over.txt "a code above 15" {14 15 16 15}
+    write_case $directory spread_codes_negative.txt "a code below 0" {1 0 -1 0}
+
     # printed figures
     write_case $directory printed_log.txt "ngspice log lines, psr_db printed twice, a garbled value" {
         "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"

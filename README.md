@@ -78,7 +78,7 @@ The tests of the project's measurement scripts:
 
     make test
 
-`make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, and `make signoff` runs the sign-off.
+`make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, and `make signoff` runs the sign-off. CI runs neither records target, and their configurations are kept in records/, because CI runs every configuration in signoff/.
 
 ## Tools
 
@@ -110,6 +110,7 @@ The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm,
 | benches/ | ngspice testbenches, one for each group of locked rows, and their shared fixture |
 | scripts/ | Tcl measurements (box TC, loop gain, settling) and the records run |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
+| records/ | the configurations of the records outside CI, with their own corners and sampled rows |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
 | doc/ | design review, design notes and records |
 
