@@ -23,10 +23,10 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # long runs outside CI, written to doc/records.md
-records:
+records: layout
 	tclsh scripts/records.tcl
 
-crossings:
+crossings: layout
 	tclsh scripts/records.tcl crossings
 
 # the drawn core, written to build/gds

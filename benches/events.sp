@@ -13,12 +13,6 @@ vtsel tselx 0 pwl 0 0 180u 0 180.01u 1 200u 1 200.01u 0 280u 0 280.01u 1 300u 1 
 * A 10 ns edge, or a 1 ohm source, stalls ngspice in the pad's clamps at fast_hot.
 vtester force 0 pwl 0 0 240u 0 241u {vdd}
 
-* The antenna diode in the pad's secondary protection held the solver in steps of
-* 1e-17 s whenever ATEST passed 0.1 V (test-mode entry at tt, the tester ramp at
-* fast_hot), with the core settled. A charge tolerance of 1 pC lets the steps grow (0.1 pC still stalled at tt on
-* entering test mode), and the 20 ns step limit of the tran line holds the accuracy.
-.option chgtol=1e-12
-
 .include benches/fixture.sp
 .include benches/dut.sp
 

@@ -53,14 +53,14 @@ while k < 16
 end
 alterparam ticode = $&icode
 
-* normal mode, every output over temperature in 5 C steps
+* normal mode, every output over temperature in 2.5 C steps
 * the sweep starts cold and steps on from each solution; every point is checked
 * for the core's operating point, because a lost core must fail the run
 alterparam ten = 0
 alterparam tsel = 0
 alterparam vforce = 0
 reset
-dc temp -40 125 5
+dc temp -40 125 2.5
 let off = abs(v(xdut.cm) - v(xdut.vref))
 let target = v(itarget)
 let here = 100*max(max(abs(-i(vh0)/target - 1), abs(-i(vh1)/target - 1)), max(abs(-i(vh2)/target - 1), abs(-i(vh3)/target - 1)))
@@ -68,7 +68,7 @@ let k = 0
 while k < length(off)
   if off[k] > 0.1
     let failed = 1
-    let tk = -40 + 5*k
+    let tk = -40 + 2.5*k
     echo "iout: collector mean off vref at $&tk C"
   end
   if here[k] > worst

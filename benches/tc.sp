@@ -41,20 +41,21 @@ end
 
 alterparam tvcode = $&vcode
 
-* normal mode, vref over temperature in 5 C steps
+* normal mode, vref over temperature in 2.5 C steps
 * the sweep starts cold and steps on from each solution; every point is checked
 * for the core's operating point, because a lost core must fail the run
+* At slow_cold a sample stopped at -30 C in 5 C steps, which 2.5 C steps run through.
 alterparam ten = 0
 alterparam vforce = 0
 alterparam rforce = 1
 reset
-dc temp -40 125 5
+dc temp -40 125 2.5
 let off = abs(v(xdut.cm) - v(xdut.vref))
 let k = 0
 while k < length(off)
   if off[k] > 0.1
     let failed = 1
-    let tk = -40 + 5*k
+    let tk = -40 + 2.5*k
     echo "tc: collector mean off vref at $&tk C"
   end
   if off[k] > offmax

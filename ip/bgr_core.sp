@@ -135,7 +135,9 @@ xin1n tvn1 tv1 vss vss sg13_hv_nmos w=1u l=0.5u
 xin0p tvn0 tv0 vdd vdd sg13_hv_pmos w=2u l=0.5u
 xin0n tvn0 tv0 vss vss sg13_hv_nmos w=1u l=0.5u
 
-* matched sources, ABBA of 4 um units, 0.3 V across each degeneration resistor
+* matched sources, ABBA of 4 um units
+* About 0.3 V across each degeneration resistor divides the effect of the pair's threshold
+* mismatch on the branch ratio, which the 27 C trim cannot take out over temperature.
 xmpa1 ca pg sa vdd sg13_hv_pmos w=4u l=4u
 xmpa2 ca pg sa vdd sg13_hv_pmos w=4u l=4u
 xmpb1 cb pg sb vdd sg13_hv_pmos w=4u l=4u

@@ -14,8 +14,12 @@ xmpu kick pin vdd vdd sg13_hv_pmos w=0.5u l=10u
 xckick vdd kick cap_cmim w=20u l=20u
 
 * kick inverter
+* About 1 pF on kickb lets the kick go of pg and vb in about 60 ns. A release of a few
+* ns stopped the solver in the npn13G2 array on some mismatch samples of the
+* extracted core.
 xminp kickb kick vdd vdd sg13_hv_pmos w=1u l=1u
 xminn kickb kick vss vss sg13_hv_nmos w=1u l=1u
+xckb kickb vss cap_cmim w=25u l=25u
 
 * collector tie, released about a microsecond after the kick
 * The sources need a few hundred ns to come on from the preset, and collectors released

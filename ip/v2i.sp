@@ -2,7 +2,7 @@
 
 * main rI length
 * one micron of lmain is about 1 kohm of rI at typical
-.param lmain=90.4u
+.param lmain=92.5u
 
 * pass device and copy
 xrs0 vdd s0 vss rppd w=0.5u l=100u             $ about 0.5 v drop, sets the mirror ratio
@@ -14,13 +14,13 @@ xmp1 iref gate s1 s1 sg13_hv_pmos w=32u l=4u  $ same as xmp0
 xcc gate vdd cap_cmim w=50u l=50u              $ 3.75 pf, dominant pole on the gate
 
 * rI main part
-xr0 fb r1 vss rppd w=1u l={lmain}           $ 108 kohm in four, same width as the units
+xr0 fb r1 vss rppd w=1u l={lmain}           $ 111 kohm in four, same width as the units
 xr1 r1 r2 vss rppd w=1u l={lmain}
 xr2 r2 r3 vss rppd w=1u l={lmain}
 xr3 r3 nb0 vss rppd w=1u l={lmain}
 
 * trim segments, msb at the vss end
-xu0 nb0 nb1 vss rppd w=1u l=7.4u                $ unit, 2.1 % of rI
+xu0 nb0 nb1 vss rppd w=1u l=7.4u                $ unit, 1.8 % of rI
 xu1 nb1 u1 vss rppd w=1u l=7.4u
 xu2 u1 nb2 vss rppd w=1u l=7.4u
 xu3 nb2 u3 vss rppd w=1u l=7.4u

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/records.tcl [crossings] [--samples N] [--corners A,B] [--doc FILE]  (from the project's root)
+# usage: tclsh scripts/records.tcl [crossings] [--samples N] [--corners A,B] [--jobs N] [--doc FILE]  (from the project's root)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set records_config records/records.toml
@@ -9,12 +9,13 @@ set out build/records
 # the project's own draw, so the records never share the samples that signoff's rows draw in CI
 set seed 1729
 set samples 50
+set jobs 4
 set chosen {}
 set doc doc/records.md
 set part records
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/records.tcl \[crossings\] \[--samples N\] \[--corners A,B\] \[--doc FILE\]"
+    puts stderr "usage: tclsh scripts/records.tcl \[crossings\] \[--samples N\] \[--corners A,B\] \[--jobs N\] \[--doc FILE\]"
     exit 2
 }
 
@@ -40,6 +41,12 @@ foreach {option value} $arguments {
             if {"" in $chosen} {
                 usage
             }
+        }
+        --jobs {
+            if {![string is integer -strict $value] || $value < 1} {
+                usage
+            }
+            set jobs $value
         }
         --doc {
             set doc $value
@@ -193,8 +200,8 @@ proc outside {figure number} {
 
 # one signoff sim; the printed lines, or the error of a command that could not start
 proc simulate {folder config benches corners args} {
-    global out
-    set command [list signoff sim $config {*}$benches --corner [join $corners ,] {*}$args -j 2 \
+    global out jobs
+    set command [list signoff sim $config {*}$benches --corner [join $corners ,] {*}$args -j $jobs \
             --out [file join $out $folder]]
     puts "records: [join $command]"
     catch {exec {*}$command 2>@1} output
@@ -230,6 +237,17 @@ proc runs {folder bench corners} {
         lappend found [list $corner $condition $sample $path]
     }
     return $found
+}
+
+# the folder of the last run found at CORNER, or ""
+proc run_at {found corner} {
+    set path ""
+    foreach run $found {
+        if {[lindex $run 0] eq $corner} {
+            set path [lindex $run 3]
+        }
+    }
+    return $path
 }
 
 # a run that signoff never started, with the last line that signoff printed
@@ -461,12 +479,7 @@ proc core_section {corners} {
     set names {powerup_clamp_max_ua powerup_vbe_reverse_max_v clamp_max_ua mpa_mpb_ratio_25c}
     set rows {}
     foreach corner $corners {
-        set path ""
-        foreach run $found {
-            if {[lindex $run 0] eq $corner} {
-                set path [lindex $run 3]
-            }
-        }
+        set path [run_at $found $corner]
         if {$path eq ""} {
             lappend rows [list $corner "failed: [missing $output]" "" "" "" ""]
             continue
@@ -635,12 +648,7 @@ proc crossings_section {corners} {
         set found [runs crossings $bench $corners]
         set cells [list $figure [lindex [limit $figure] 0]]
         foreach corner $corners {
-            set path ""
-            foreach run $found {
-                if {[lindex $run 0] eq $corner} {
-                    set path [lindex $run 3]
-                }
-            }
+            set path [run_at $found $corner]
             if {$path eq ""} {
                 set reason [missing $output]
             } else {
@@ -745,7 +753,9 @@ set sections [list [codes_section $extremes] [ramps_section $corners] [core_sect
         [samples_section $corners]]
 set intro "# Records outside CI
 
-These records are simulations of the schematics in ip/ that CI does not run, because they take hours.\
+These records are simulations of the whole circuit that CI does not run, because they take hours. bgr_core\
+and amp_main are simulated from their extracted layouts (make layout), and every other block from its\
+schematic in ip/.\
 They were written by `$invocation`, and the crossings section by `make crossings`. Each section names\
 the command that made it and the date of its run, and each figure names its run folder under the\
 command's --out folder. A run that failed is listed with the first ngspice error or the testbench's own\

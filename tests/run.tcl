@@ -67,6 +67,11 @@ proc expect {name script arguments expected {signoff_dir ""}} {
         outcome $name 0 "printed \"$output\""
         return
     }
+    compare $name $output $found $expected
+}
+
+# the outcome of a run that printed FOUND, against the expected figures
+proc compare {name output found expected} {
     foreach {figure value tolerance} $expected {
         if {![dict exists $found $figure]} {
             outcome $name 0 "no $figure in \"$output\""

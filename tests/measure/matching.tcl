@@ -43,18 +43,7 @@ proc matching_expect {name arguments groups expected} {
         outcome $name 0 "printed \"$output\""
         return
     }
-    foreach {figure value tolerance} $expected {
-        if {![dict exists $found $figure]} {
-            outcome $name 0 "no $figure in \"$output\""
-            return
-        }
-        set got [dict get $found $figure]
-        if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
-            outcome $name 0 "$figure = $got, expected $value +- $tolerance"
-            return
-        }
-    }
-    outcome $name 1 ""
+    compare $name $output $found $expected
 }
 
 set centred [matching_draw centred]

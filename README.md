@@ -2,7 +2,7 @@
 
 punto-bias is the bias reference of an optical-link transceiver on IHP SG13G2. A Brokaw bandgap gives VREF, and a voltage-to-current converter turns VREF into four 20 uA NMOS current sinks for the laser driver and the TIA. A slow common-mode loop around the Brokaw core holds the mean of the two collector nodes at the base voltage by driving the matched PMOS sources, so supply steps do not reach the main amplifier's inputs and each npn13G2 keeps its VCE near one VBE. In test mode one analog pad carries VREF or a 1:1 copy of the output current to the production tester. Two 4-bit trims, both set at 27 C, adjust VREF and then the output current.
 
-The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd and cap_cmim. Every block is a hand-written SPICE subcircuit under ip/, and the testbenches under benches/ are plain ngspice decks.
+The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd and cap_cmim. Every block is a SPICE subcircuit under ip/, and the testbenches under benches/ are plain ngspice decks. bgr_core and amp_main are drawn by layout/core.tcl, and every simulation of the sign-off runs them from their extracted layouts.
 
 ```
                   VDD
@@ -10,7 +10,7 @@ The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd a
      +-------------+-------------+          +----------+
      | bgr_core                  |<--- pg --| cmfb_amp |<--- cm (mean of ca, cb) against vref
      |  MPA, MPB on pg           |          +----------+
-     |  ca: Q1 (4)  cb: Q2 (32)  |<--- pg held, vref kicked --- startup
+     |  ca: Q1 (4)  cb: Q2 (60)  |<--- pg held, vref kicked, ca and cb tied --- startup
      |  R2, R1 with TRIM_V[3:0]  |
      +------+-------------+------+          bias: tails of the three amplifiers
             ca, cb ---> amp_main ---> vref
@@ -78,11 +78,11 @@ The tests of the project's measurement scripts:
 
     make test
 
-`make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, and `make signoff` runs the sign-off. CI runs neither records target, and their configurations are kept in records/, because CI runs every configuration in signoff/.
+`make layout` draws the core, which the sign-off needs. `make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, and `make signoff` runs the sign-off. CI runs neither records target, and their configurations are kept in records/, because CI runs every configuration in signoff/.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT (ihp-sg13g2 0.3.0), tclsh 8.6, make, and `signoff`, the sign-off command. `signoff run signoff/bias.toml` runs every testbench at the specification's corners and judges each figure against the locked rows of signoff/bias.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its best figure and reason.
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT (ihp-sg13g2 0.3.0), Magic for the layout and its reading, KLayout for the pictures, tclsh 8.6, make, and `signoff`, the sign-off command. `signoff run signoff/bias.toml` runs every testbench at the specification's corners and judges each figure against the locked rows of signoff/bias.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its best figure and reason.
 
 ## Pins
 
@@ -112,10 +112,30 @@ The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm,
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | records/ | the configurations of the records outside CI, with their own corners and sampled rows |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
-| doc/ | design review, design notes and records |
+| layout/ | layout/core.tcl, which draws bgr_core and amp_main, and the renderer of their pictures |
+| doc/ | design review, design notes, records and the layout pictures |
 
 ## Deviations from the plan
 
 The common-mode loop is opened at the cmfb_amp input gate instead of at pg. The Miller capacitor of cmfb_amp runs from its first-stage output to the collector mean, across the pg stage and MPA/MPB, so cmfb_amp has a port of its own for the capacitor's far plate (miller), and a break at pg would leave a second path around the loop. bgr_core also brings out the collector mean (cm), and startup has a port for its kick node (kick), which holds the first stages of amp_main and cmfb_amp balanced during start-up.
 
-A 4 Mohm rppd runs from the collector mean to vb. npn13G2 self-heating gives the collector common mode a negative conductance at 125 C, because the dense Q1 heats more than Q2 as the collectors rise, and without the load the opened common-mode loop had a right-half-plane pole near 0.3 Hz at fast_hot. The pg preset is 0.8 of the core branch current, and cmfb_amp limits the swing of its first-stage output to one threshold either side of its mirror node. doc/notes.md gives the failures behind each change.
+bgr_core and startup share a port that the plan does not have (tie). While startup kicks vb and for about a microsecond after, two NMOS switches in bgr_core tie both collectors to vb, so neither npn13G2 can saturate before MPA and MPB carry current, and amp_main parks its output stage at balance. The tie is released over about 200 ns.
+
+A 1 Mohm rppd runs from the collector mean to vb. npn13G2 self-heating gives the collector common mode a negative conductance at 125 C, because the dense Q1 heats more than Q2 as the collectors rise, and without the load the opened common-mode loop had a right-half-plane pole near 0.3 Hz at fast_hot. The pg preset is 0.76 of the core branch current, the cmfb_amp steering stage can add up to 0.75, and cmfb_amp limits the swing of its first-stage output to one threshold either side of its mirror node.
+
+Q2 has 60 unit emitters against Q1's 4 (the plan has 32 against 4), and each resistor of the R1/R2 ratio is a whole number of 1 um by 5 um rppd units, to narrow the untrimmed spread of VREF. The 1 Mohm isolator of tmux is on the vref side of the VREF switch. doc/notes.md gives the failures behind each change.
+
+## Layout
+
+layout/core.tcl draws bgr_core and amp_main in Magic with the kit's device generators and the kit's own npn13G2 cell, and `make layout` writes build/gds/bgr_core.gds and build/gds/amp_main.gds. `make pictures` renders the PNGs below with KLayout. Every port and every inner net that a testbench probes or sets a nodeset on is labelled in the top cell.
+
+| block | size (um) | arrangement |
+|---|---|---|
+| bgr_core | 199.2 x 102.5 | npn13G2 array of 10 x 10 units with Q1's 4 units at the centre, 60 Q2 units around them and a ring of 36 dummies; R1 and R2 units interleaved about a common centre with end dummies; MPA/MPB and their degeneration ABBA; substrate ties for LU.b |
+| amp_main | 96.5 x 56.5 | input pair as a cross-quad, mirror ABBA, Miller capacitor as four 20 um cap_cmim units |
+
+scripts/matching.tcl reads each GDS through Magic and prints, for every matched group, the distance between the centroids of its members over the unit pitch, the units whose orientation differs from the group's, and the groups without dummies. It runs in the sign-off as the matching testbench.
+
+![bgr_core](doc/bgr_core.png)
+
+![amp_main](doc/amp_main.png)

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry records a failure met while designing the first transistor version, its cause and the fix. Unless an entry names `signoff run signoff/bias.toml`, its figures come from `signoff sim signoff/bias.toml BENCH --corner CORNER` runs of the testbench it names, on the design of that time, or from ngspice runs of single operating points and device sweeps made from those decks.
+Each entry records a failure met in design, its cause and the fix. Unless an entry names `signoff run signoff/bias.toml`, its figures come from `signoff sim signoff/bias.toml BENCH --corner CORNER` runs of the testbench it names, on the design of that time, or from ngspice runs of single operating points and device sweeps made from those decks.
 
 ## Common-mode loop wound up at power-up
 
@@ -46,9 +46,9 @@ The events testbench first switched the tester from 0 V to VDD in one time step,
 
 A first `dc temp` sweep jumped to the zero-current state of the Brokaw core between points, so every temperature was made its own operating point. In normal mode at slow_cold, a fresh operating point then failed between 20 and 35 C (gmin and source stepping both failed in Q1), although it converged below and above that range. The tc and iout testbenches now sweep from -40 to 125 C in 5 C steps, each point starting from the last, and check every point for the core's operating point, so a lost core fails the run. The sweep held the core at all three corners.
 
-## Timestep too small in a saturated npn13G2 (open)
+## Timestep too small in a saturated npn13G2
 
-With the collector-mean resistor added, power-up runs at fast_hot stopped near 12.7 us on a timestep of 2.5e-20 s in Q1, while the kick raised vb with both npn13G2 saturated (collectors near 0.1 V). Which run stops changes with small changes of the circuit or the options. gmin of 10 pS alone and rshunt of 100 Gohm alone each left one testbench stopping. Both together ran every run through until the TRIM_V switches were widened, after which the events testbench at fast_hot stopped again. Trapezoidal integration then ran that one through but stopped a startup sample at tt at 13.5 us, in Q2. A 1 Gohm rshunt also ran through but was not kept, because it would load the 1 Mohm isolator and the pad like a second tester and move the VREF reading by about 2 mV. The configuration keeps gear integration with gmin of 10 pS and rshunt of 100 Gohm, which add at most 20 pA at 1 V to a node. The cause is not found, and the events run at fast_hot is listed in signoff/pending. A likely remedy is to keep both npn13G2 out of deep saturation while startup kicks vb.
+With the collector-mean resistor added, power-up runs at fast_hot stopped near 12.7 us on a timestep of 2.5e-20 s in Q1, while the kick raised vb with both npn13G2 saturated (collectors near 0.1 V, MPA and MPB still off). Which run stopped changed with small changes of the circuit or of the simulator options, so options only moved the failure. The cause was the saturation itself. Two NMOS switches in bgr_core (gate on tie) now tie each collector to vb while startup kicks and for about a microsecond after, so each npn13G2 is a diode during the kick. The delay lets MPA and MPB come on from the preset before the collectors are released. The startup and events testbenches print the largest base-collector forward voltage beside the largest VCE. At tt, slow_cold and fast_hot with nominal devices the startup testbench gives a VCE of 0.67, 0.76 and 0.54 V and a base-collector voltage of 0.17, 0.12 and 0.21 V, and the events testbench runs through at every corner.
 
 ## Swing limit on n1 too weak
 
@@ -57,3 +57,56 @@ The first limit above d1 was a 0.5 um by 10 um NMOS diode, which takes only 10 n
 ## TRIM_V switches over 50 ohm
 
 The four TRIM_V switches were sized at 100 um for about 10 ohm each at slow_cold. An operating point of one switch at ss and -40 C with its gate at 2.7 V gave 13 ohm, so code 0000 put 52 ohm in R1's current path, over the 50 ohm that the plan allows. The switches are now 140 um wide, 9.3 ohm each and 37 ohm in all.
+
+## Collector tie released too fast
+
+The first tie switched off in about 30 ns. The switch charge and the amp_main output stage, which had been balanced against the tied collectors, threw vb by 85 mV, and ngspice stopped in Q1. The second inverter of the tie delay is now current-starved from the bias line (0.5 uA), so the tie lets go over about 200 ns and the Brokaw loop follows. The delay capacitor is 0.46 pF, so that the tie still holds for at least 1 us at fast_hot, where the preset current is largest.
+
+## amp_main output stage cut off during the tie
+
+amp_main's output stage was first cut off by series switches while startup held the collectors. Their inner nodes sat at the rails, and the release threw vb by 0.2 V. The hold switch now parks n1 at the mirror diode d2, so the output NMOS sinks exactly what its PMOS source gives and the stage adds nothing to vb until it is released from balance.
+
+## Collectors lifted by a 100 ns supply ramp
+
+With a 100 ns supply ramp, Q1's collector reached about 1.46 V above its emitter at tt while vb was still low. The input pairs of amp_main and cmfb_amp had their wells on VDD, and the gate-to-well capacitance coupled the ramp straight into the collectors. Each input device now has its well on its own source (amp_main's pair on the tail), and the 100 ns ramp gives a VCE of at most 0.67 V at tt with nominal devices.
+
+## vref pulled down when the test path closed
+
+With the 1 Mohm isolator on the pad side of the VREF switch, closing the path with the pad at VDD pulled vref down by 0.2 V within a nanosecond, because the switch's pad-side node was charged to the pad and shared its charge with vref. The isolator is now on the vref side, so the switch charge and the pad reach vref only through 1 Mohm.
+
+## Pad protection held the events run in tiny steps
+
+After the tie was added, the events testbench at tt and fast_hot crawled in steps of 1e-17 s whenever ATEST passed 0.1 V, with the core settled. The steps sat in the antenna diode of the pad's secondary protection. The testbench sets a charge tolerance of 1 pC, which lets the steps grow (0.1 pC still stalled at tt on entering test mode), and keeps the 20 ns step limit of its tran line.
+
+## Untrimmed VREF spread too wide for TRIM_V
+
+With four Q1 and 32 Q2 emitters and ratio resistors of unequal strips, the TRIM_V search picked codes 3 to 14 over 40 mismatch samples (sigma about 2 codes). Q2 is now 60 unit emitters against Q1's 4, a ratio of 15, which raises delta VBE for the same emitter mismatch, and every resistor of the R1/R2 ratio is one 1 um by 5 um rppd unit, so R1 and R2 match strip for strip. The LSB is about 6.4 mV. In a 40-sample tc run (seed 7, schematics) the searched codes had a mean and sigma of 7.25 and 1.28 at tt, 6.38 and 1.35 at slow_cold and 7.5 and 1.3 at fast_hot.
+
+## Common-mode loop out of range at 125 C
+
+One mismatch sample lost the core at the hot end of the tc and iout sweeps, with cmfb_amp's first stage at its swing limit and the collector mean 155 mV off VREF at 125 C. The steering stage could take at most 0.45 of the core branch current from pg, and the preset left too little room. The steering tail is now 3.5 uA with half the degeneration, and the preset is 0.76 of the branch current, so the loop spans 0.76 to 1.5 of the branch current. The tc testbench prints the largest offset of the collector mean over its sweep (cm_offset_max_mv), at most 29 mV in the 40-sample run above.
+
+## Operating points of the long resistor strings
+
+When the 4 Mohm collector-mean load was first split into 40 short units, the cold operating point failed on some mismatch samples, with the inner nodes of the strings free. The load is now 1 Mohm in ten 192.5 um units, which still outweighs the self-heating conductance, and dut.sp sets nodesets on every inner node of the core's strings from the middle trim code. The layout labels those nets, so the same hints reach the extracted core.
+
+## TRIM_I centre and step
+
+The converter's range ran from about -12 % to +19 %, so at ff with bcs passives the nominal code sat at the bottom. The copy current at 27 C over all 16 codes, with nominal devices and the extracted core, puts the ideal code at 1.8 at fast_hot, 8.4 at tt and 14.0 at slow_cold with the main part of rI at 4 x 93.2 um, and the largest step at 1.93 % (slow_cold, codes 14 to 15). The main part is now 4 x 92.5 um, which moves every ideal code down by 0.37, to about 1.4, 8.1 and 13.6, with 1.4 codes to each end. Each trim unit is 7.4 um, so the step stays under 2 %. rppd, the converter's MOS and the core's VREF spread the untrimmed current by about 22 % between fast_hot and slow_cold, while 15 steps of under 2 % span about 28 %, so no range of that step keeps every corner's nominal code between 4 and 11. The step was kept under 2 %.
+
+## 10 ms supply ramp stops the solver
+
+A power-up with a 10 ms supply ramp stops with a timestep too small in a Q1 unit at tt (3.8 ms, 1.25 V of supply) and at slow_cold (6.9 ms, 1.86 V), while VCE is still under 0.14 V. At fast_hot it runs through. A supply qualifier that held the kick until the supply was up was tried and not kept. The cause is not found, and the two runs are listed in signoff/pending and in the records.
+
+## Kick released too fast
+
+On the extracted core, three of 30 power-ups at fast_hot and one at tt stopped on a timestep of 2.5e-20 s in the npn13G2 array, at the instant the kick inverter switched (kick near 1.6 V), with the collectors tied and the base-collector voltage near zero. The inverter released pg and the vb injection within one 20 ns step. kickb now carries about 1 pF of cap_cmim, so it rises in about 60 ns, and the same samples run through. A weaker or starved pull-up did the same for the power-ups, but it changed the DC path of the startup block, and the fresh -40 C operating points of tc and iout then failed on most samples at fast_hot. The capacitor leaves every operating point as it was.
+
+## Simulator options after the tie
+
+With the saturation removed, gear integration and a relative tolerance of 1e-4 ran the nominal runs through. The extracted core and the mismatch samples then found numerical stops with the circuit at rest, none of them a circuit failure:
+
+- A tc operating point at fast_hot (seed 7, sample 29) met a singular matrix at the inner nodes of the collector-mean string. A shunt of 1e11 ohm at every node cured it but stopped the events run at tt on a test-mode edge, and 1e13 ohm cures it without that.
+- The events run at tt stopped on the 10 ns edge of TEST_EN or TEST_SEL, with every node of the core at rest to within a millivolt, and ngspice named a Q1 unit. Which edge stopped moved with unrelated changes (the rI length, the shunt). An absolute current tolerance of 100 pA, instead of 1 pA, runs every edge through.
+
+Most singular-matrix warnings of the extracted core name inner nodes of the 36 dummy npn13G2, whose terminals all sit on vss, so their junctions carry no bias. A junction gmin of 10 pS converged one failing iout operating point, but it was tried in the same run as the starved pull-up above, and it is not kept. The configuration keeps gear, a relative tolerance of 1e-4, noopiter, a charge tolerance of 1 pC (for the pad's antenna diode), an absolute current tolerance of 100 pA and a 1e13 ohm shunt, each with its reason beside it. A current error of 100 pA is under 0.001 % of an output current, and 0.1 mV of the VREF reading through the 1 Mohm isolator, against a TRIM_V step of 6.4 mV.
