@@ -30,43 +30,67 @@ The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd a
 
 ## Results
 
-All figures below come from one run of `bash .ci/run`, which ends in `signoff run signoff/bias.toml`, on a clean clone on 2026-12-25. They are from the schematics in ip/, with nominal devices where no samples are named. The tc and psr rows are specified on the extracted core, which is not drawn yet, so both figures are from schematics.
+The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-25, which took 1519 s on 8 cores while `make records` and the schematic runs below shared the machine. bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
 
-At typical (tt: 3.3 V, 27 C), after both trims:
+At typical (tt: 3.3 V, 27 C), after both trims, extracted core:
 
 | figure | value | testbench |
 |---|---|---|
-| VREF (TRIM_V code 8) | 1.0405 V | func |
-| IOUT0, IOUT1, IOUT2, IOUT3 (TRIM_I code 7) | 20.034 uA each | func |
-| largest output error | 0.17 % | func |
-| supply current, normal mode, delivered currents excluded | 58.9 uA | idd |
-| PSR of VREF at 100 Hz | -87.8 dB | psr |
-| VREF TC, box method, -40 to 125 C, worst of 20 samples | 26.2 ppm/C | tc |
-| phase margin, Brokaw loop | 85.7 deg (3.49 MHz) | loops |
-| phase margin, Brokaw loop with VREF on the loaded pad | 84.6 deg (3.43 MHz) | loops |
-| phase margin, common-mode loop | 75.6 deg (14.6 kHz) | loops |
-| phase margin, converter loop | 72.6 deg (661 kHz) | loops |
-| Brokaw over common-mode unity-gain frequency | 239 | loops |
+| VREF (TRIM_V code 7) | 1.0422 V | func |
+| IOUT0, IOUT1, IOUT2, IOUT3 (TRIM_I code 8) | 19.979 uA each | func |
+| largest output error | 0.11 % | func |
+| supply current, normal mode, delivered currents excluded | 58.8 uA | idd |
+| PSR of VREF at 100 Hz | -97.0 dB | psr |
+| VREF TC, box method, -40 to 125 C, worst of 20 samples | 15.3 ppm/C | tc |
+| phase margin, Brokaw loop | 70.8 deg (3.97 MHz) | loops |
+| phase margin, Brokaw loop with VREF on the loaded pad | 71.2 deg (3.96 MHz) | loops |
+| phase margin, common-mode loop | 83.2 deg (16.8 kHz) | loops |
+| overshoot of the collector mean after a 1 mV step | 0.0003 % | loops |
+| phase margin, converter loop | 72.2 deg (674 kHz) | loops |
+| Brokaw over common-mode unity-gain frequency | 235 | loops |
 
-Worst value of each row at each corner of the same run:
+Worst value of each row at each corner, extracted core and schematics:
 
-| row | limit | tt | slow_cold | fast_hot |
+| row | limit | tt | slow_cold | fast_hot | tt, schematic | slow_cold, schematic | fast_hot, schematic |
+|---|---|---|---|---|---|---|---|
+| output error, whole circuit (%) | 5 | 0.11 | 1.05 | 0.57 | 0.11 | 1.05 | 0.57 |
+| VREF TC, 20 samples (ppm/C) | 60 | 15.3 | 13.8 | 15.8 | 13.2 | 14.2 | 16.4 |
+| PSR at 100 Hz (dB) | -60 | -97.0 | -90.4 | -82.8 | -97.0 | -90.4 | -82.8 |
+| output error over temperature, 20 samples (%) | 5 | 1.38 | 1.65 | 1.72 | 1.62 | 1.76 | 1.84 |
+| test pad against each output, 20 samples (%) | 2 | 0.68 | 0.73 | 0.61 | 0.73 | 0.80 | 0.71 |
+| phase margin, Brokaw loop (deg) | 50 | 70.8 | 72.6 | 68.3 | 75.6 | 77.2 | 73.3 |
+| phase margin, Brokaw loop in test mode (deg) | 50 | 71.2 | 73.0 | 68.7 | 75.9 | 77.6 | 73.6 |
+| phase margin, common-mode loop (deg) | 50 | 83.2 | 83.2 | 83.4 | 83.4 | 83.3 | 83.6 |
+| phase margin, converter loop (deg) | 50 | 72.2 | 73.9 | 70.5 | 72.2 | 73.9 | 70.5 |
+| unity-gain frequency ratio | 10 | 235 | 257 | 205 | 284 | 314 | 244 |
+| settling after a 10 us ramp, 10 samples (us) | 50 | 10.2 | 20.6 | 6.5 | 10.1 | 20.4 | 6.5 |
+| largest VCE at power-up, 10 samples (V) | 1.5 | 0.71 | 0.80 | 0.57 | 0.70 | 0.79 | 0.57 |
+| largest VCE on supply steps and mode changes (V) | 1.5 | 0.75 | 0.85 | 0.61 | 0.75 | 0.85 | 0.61 |
+| largest base-collector forward voltage at power-up, 10 samples (V), printed | - | 0.22 | 0.18 | 0.27 | 0.20 | 0.17 | 0.25 |
+| largest base-collector forward voltage on supply steps and mode changes (V), printed | - | 0.087 | 0.085 | 0.107 | 0.089 | 0.085 | 0.109 |
+| collector mean off vb, -40 to 125 C, 20 samples (mV) | 60 | 33.4 | 32.8 | 33.7 | 29.3 | 28.6 | 29.9 |
+| largest distance between centroids over the unit pitch, matched groups (drawn) | 0.1 | 0 | | | | | |
+| units off their group's orientation, groups without dummies (drawn) | 0 | 0, 0 | | | | | |
+
+The supply-current row applies at typical only (58.8 uA on both). The matching rows read the drawn GDS and have no corners. Every sample of the run gave every figure. The base-collector forward voltage of every npn13G2 is printed beside VCE and is no row of the specification. The model row has no figure, because the real-number model is not built yet, and signoff/pending lists it with the other open parts (the model's fault, the datasheet and the kit-rule script). The run ends in SIGNOFF OPEN.
+
+The trim codes that the 27 C search picks over the 20 samples of the tc and iout rows:
+
+| trim | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| TRIM_V | 4 to 8 | 3 to 7 | 4 to 9 |
+| TRIM_I | 8 to 9 | 13 to 14 | 1 to 2 |
+
+TRIM_I cannot keep every corner's nominal code between 4 and 11 with a step under 2 %. rppd, the converter's MOS and VREF spread the untrimmed output current by about 22 % between fast_hot and slow_cold, against the 28 % that 15 steps of under 2 % span. The range is centred instead, with the ideal code near 1.4 at fast_hot and 13.6 at slow_cold, and the mismatch samples pick codes 1 to 14. doc/notes.md gives the figures.
+
+doc/records.md holds the longer runs outside CI. With 50 mismatch samples a corner under the project's own seed, every sample of tc, iout, pad and startup gives every figure, and TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, and two of the 50 crossing runs stop (psr at ff with wcs passives, -40 C and 2.7 V, and events at ff, -40 C and 3.6 V). Every crossing that ran meets its row. signoff/pending lists each of these.
+
+signoff/bgr_core.toml and signoff/amp_main.toml sign off each drawn block on its own. Both blocks pass DRC with the kit's deck and match LVS, and their extraction runs, but signoff cannot simulate the kit's analog pad (sg13g2_IOPadAnalog) in a configuration of kind analog: it simulates every kit cell from its layout, and the pad fails LVS on its own, because its vss and iovss both tap the substrate. Both configurations end in SIGNOFF OPEN, with the pad's items and their rows (psr, pm_brokaw) listed in signoff/pending under reasons that start with 'tool:'. The same rows on the same extracted blocks run in signoff/bias.toml above.
+
+| block | area (um2) | wiring (fF) | DRC | LVS |
 |---|---|---|---|---|
-| output error, whole circuit (%) | 5 | 0.17 | 1.31 | 1.00 |
-| VREF TC, 20 samples (ppm/C) | 60 | 26.2 | 25.4 | 19.9 |
-| PSR at 100 Hz (dB) | -60 | -87.8 | -97.0 | -82.5 |
-| output error over temperature, 20 samples (%) | 5 | 1.79 | 1.61 | 1.67 |
-| test pad against each output, 20 samples (%) | 2 | 0.72 | 0.79 | 0.69 |
-| phase margin, Brokaw loop (deg) | 50 | 85.7 | 88.2 | 82.1 |
-| phase margin, Brokaw loop in test mode (deg) | 50 | 84.6 | 87.2 | 81.0 |
-| phase margin, common-mode loop (deg) | 50 | 75.6 | 75.6 | 75.6 |
-| phase margin, converter loop (deg) | 50 | 72.6 | 74.3 | 71.0 |
-| unity-gain frequency ratio | 10 | 239 | 266 | 207 |
-| settling after a 10 us ramp, 10 samples (us) | 50 | 10.2 | 20.8 | 6.6 |
-| largest VCE at power-up, 10 samples (V) | 1.5 | 0.76 | 0.90 | 0.56 |
-| largest VCE on supply steps and mode changes (V) | 1.5 | 0.89 | 0.99 | not measured |
-
-The supply-current row applies at typical only. At fast_hot the events testbench stops at 12.7 us of its power-up, on a timestep too small in a saturated npn13G2, so vce_events has no figure there. The same circuit gave 0.75 V at fast_hot in `signoff sim` runs with other integration options. The model row has no figure, because the real-number model is not built yet. Both rows are listed in signoff/pending with the other open parts (the drawn core and its extracted runs, the datasheet, the second circuit fault and the layout fault, and the runs at the crossings of the corners). The run ends in SIGNOFF OPEN.
+| bgr_core | 20436 | 1041 | 0 errors | match (150 devices, 12 ports) |
+| amp_main | 5461 | 193 | 0 errors | match (24 devices, 7 ports) |
 
 ## Commands
 
@@ -100,7 +124,7 @@ The digital pins are static levels from the chip's 3.3 V domain. In normal mode 
 
 ## Trim
 
-The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm, 50 pF voltmeter and picks the TRIM_V code closest to the zero-TC target of ip/bias_target.sp (1.039 V at the pin). It then sets TEST_SEL = 1, forces ATEST to 0.5 V and picks the TRIM_I code whose copy current is closest to 20 uA. Every testbench makes the same search on the same pin, over all 16 codes.
+The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm, 50 pF voltmeter and picks the TRIM_V code closest to the zero-TC target of ip/bias_target.sp (1.042 V at the pin). It then sets TEST_SEL = 1, forces ATEST to 0.5 V and picks the TRIM_I code whose copy current is closest to 20 uA. Every testbench makes the same search on the same pin, over all 16 codes.
 
 ## Layout of the repository
 

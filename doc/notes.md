@@ -20,7 +20,7 @@ Opened at pg, the common-mode loop showed a right-half-plane pole, and the margi
 
 ## Common-mode loop margin at fast_hot
 
-Opened at the input gate, the common-mode loop at fast_hot had a negative loop gain of 95 dB below about 0.3 Hz and the expected integrator above it, so the opened loop held a right-half-plane pole and the margin reader refused it. With the npn13G2 self-heating turned off in a trial run, the loop gain at 1 mHz was +76 dB. The dense Q1 heats more than Q2, so a rise of the collectors lowers delta VBE and the core current, a negative conductance of about 26 nS at the collector common mode (worked out from the loop gains at 1 mHz with and without self-heating and with an 8 Mohm trial load) that outweighs the transistors' own output conductance. A 4 Mohm rppd from the collector mean to vb now outweighs it, and the loop gain at 1 mHz is +54 dB at fast_hot. In `signoff run signoff/bias.toml` the loop has 75.6 degrees at every corner.
+Opened at the input gate, the common-mode loop at fast_hot had a negative loop gain of 95 dB below about 0.3 Hz and the expected integrator above it, so the opened loop held a right-half-plane pole and the margin reader refused it. With the npn13G2 self-heating turned off in a trial run, the loop gain at 1 mHz was +76 dB. The dense Q1 heats more than Q2, so a rise of the collectors lowers delta VBE and the core current, a negative conductance of about 26 nS at the collector common mode (worked out from the loop gains at 1 mHz with and without self-heating and with an 8 Mohm trial load) that outweighs the transistors' own output conductance. A 4 Mohm rppd from the collector mean to vb (1 Mohm since the corner repairs) outweighs it, and the loop gain at 1 mHz was +54 dB at fast_hot. In `signoff run signoff/bias.toml` of that design the loop had 75.6 degrees at every corner.
 
 ## Operating point of the test mux
 
@@ -32,7 +32,7 @@ With ATEST floating in normal mode, the operating point at 125 C failed, because
 
 ## Preset current set too low, then too high
 
-The pg preset mirror was first sized for 0.72 of the core current, so the collectors ran low at start-up and settling took over 40 us at slow_cold. At 0.9, two of ten mismatch samples at slow_cold reached a VCE of 1.83 V during power-up, and at ff and -40 C the preset alone carried 0.99 of the core current. cmfb_amp can only add to the preset, so once its steering stage was cut off, n1 kept rising and dragged the collector mean up through the Miller capacitor. The preset is now 0.8 of the core branch current, and an NMOS diode keeps n1 within a threshold above d1. In `signoff run signoff/bias.toml` (10 samples a corner) the largest VCE at power-up is now 0.90 V at slow_cold, and settling takes at most 20.8 us.
+The pg preset mirror was first sized for 0.72 of the core current, so the collectors ran low at start-up and settling took over 40 us at slow_cold. At 0.9, two of ten mismatch samples at slow_cold reached a VCE of 1.83 V during power-up, and at ff and -40 C the preset alone carried 0.99 of the core current. cmfb_amp can only add to the preset, so once its steering stage was cut off, n1 kept rising and dragged the collector mean up through the Miller capacitor. The preset was set to 0.8 of the core branch current (0.76 since the corner repairs), and an NMOS diode keeps n1 within a threshold above d1. In `signoff run signoff/bias.toml` of that design (10 samples a corner) the largest VCE at power-up was 0.90 V at slow_cold, and settling took at most 20.8 us.
 
 ## Copy switch edges moved IOUT and stalled the simulator
 

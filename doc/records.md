@@ -1,25 +1,109 @@
 # Records outside CI
 
-This file is written by `make records` (scripts/records.tcl), which runs `signoff sim signoff/bias.toml` on schematics with nominal devices and reduces each run with the scripts under scripts/. It was last run on 2026-12-25. A failed run is listed with its reason.
+These records are simulations of the whole circuit that CI does not run, because they take hours. bgr_core and amp_main are simulated from their extracted layouts (make layout), and every other block from its schematic in ip/. They were written by `make records`, and the crossings section by `make crossings`. Each section names the command that made it and the date of its run, and each figure names its run folder under the command's --out folder. A run that failed is listed with the first ngspice error or the testbench's own failure line from its run.log.
 
-| testbench | corner | condition | result |
-|---|---|---|---|
-| psr | slow_cold | searched code | code 7, -97.0361 dB at 100 Hz, -94.6378 dB at 1 kHz |
-| psr | slow_cold | code 0000 | code 0, -84.4241 dB at 100 Hz, -84.3867 dB at 1 kHz |
-| psr | slow_cold | code 1111 | code 15, -110.387 dB at 100 Hz, -109.236 dB at 1 kHz |
-| tc | slow_cold | searched code | code 7, 15.4386 ppm/C |
-| tc | slow_cold | code 0000 | code 0, 178.683 ppm/C |
-| tc | slow_cold | code 1111 | code 15, 158.86 ppm/C |
-| psr | fast_hot | searched code | code 8, -82.4939 dB at 100 Hz, -82.4715 dB at 1 kHz |
-| psr | fast_hot | code 0000 | code 0, -79.7971 dB at 100 Hz, -79.7838 dB at 1 kHz |
-| psr | fast_hot | code 1111 | code 15, -106.475 dB at 100 Hz, -105.335 dB at 1 kHz |
-| tc | fast_hot | searched code | code 8, 21.9651 ppm/C |
-| tc | fast_hot | code 0000 | code 0, 212.812 ppm/C |
-| tc | fast_hot | code 1111 | code 15, 132.171 ppm/C |
-| startup | slow_cold | 1 ms ramp | settles in 0 us, VCE at most 0.765378 V, reverse VBE at most 3.05582e-98 V, clamp at most 2.99974e-12 uA |
-| startup | slow_cold | 1 us ramp | settles in 21.8512 us, VCE at most 0.821971 V, reverse VBE at most 3.05582e-98 V, clamp at most 9.06828e-11 uA |
-| startup | fast_hot | 1 ms ramp | settles in 0 us, VCE at most 0.565129 V, reverse VBE at most -7.73959e-50 V, clamp at most 7.85435e-06 uA |
-| startup | fast_hot | 1 us ramp | settles in 5.08003 us, VCE at most 0.666508 V, reverse VBE at most -7.73959e-50 V, clamp at most 0.000915504 uA |
+## Trim codes at the extremes
+
+PSR and the box-method TC of VREF with TRIM_V held at 0000 and at 1111, beside the code that the 27 C search picks, with nominal devices. Run on 2026-12-25 with:
+
+    signoff sim records/records.toml psr tc --corner slow_cold,fast_hot --samples 0 --at tvfix=-1,0,15 -j 4 --out build/records/codes
+
+| testbench | corner | TRIM_V | result | run |
+|---|---|---|---|---|
+| psr | slow_cold | searched | code 6, -90.44 dB at 100 Hz, -89.68 dB at 1 kHz | psr/slow_cold_tvfix_-1.0 |
+| psr | slow_cold | 0000 | code 0, -84.62 dB at 100 Hz, -84.57 dB at 1 kHz | psr/slow_cold_tvfix_0.0 |
+| psr | slow_cold | 1111 | code 15, -126.2 dB at 100 Hz, -106.7 dB at 1 kHz | psr/slow_cold_tvfix_15.0 |
+| tc | slow_cold | searched | code 6, 10.25 ppm/C | tc/slow_cold_tvfix_-1.0 |
+| tc | slow_cold | 0000 | code 0, 141.9 ppm/C | tc/slow_cold_tvfix_0.0 |
+| tc | slow_cold | 1111 | code 15, 180.9 ppm/C | tc/slow_cold_tvfix_15.0 |
+| psr | fast_hot | searched | code 8, -82.85 dB at 100 Hz, -82.81 dB at 1 kHz | psr/fast_hot_tvfix_-1.0 |
+| psr | fast_hot | 0000 | code 0, -80.21 dB at 100 Hz, -80.19 dB at 1 kHz | psr/fast_hot_tvfix_0.0 |
+| psr | fast_hot | 1111 | code 15, -111 dB at 100 Hz, -105.2 dB at 1 kHz | psr/fast_hot_tvfix_15.0 |
+| tc | fast_hot | searched | code 8, 11.84 ppm/C | tc/fast_hot_tvfix_-1.0 |
+| tc | fast_hot | 0000 | code 0, 175.2 ppm/C | tc/fast_hot_tvfix_0.0 |
+| tc | fast_hot | 1111 | code 15, 153.9 ppm/C | tc/fast_hot_tvfix_15.0 |
+
+## Power-up ramps
+
+The supply rises from 0 V to the corner's VDD in 100 ns, 10 us or 10 ms, with nominal devices. Settling is counted from the end of the ramp, into 1 % of the final VREF and output currents (scripts/settle.tcl). VBC is the largest base-collector forward voltage of Q1 and Q2. The 100 ns ramp is the fastest, and its VCE must stay at least 100 mV under the 1.5 V limit of the locked row. Its margin is 827 mV at tt, 738 mV at slow_cold, 962 mV at fast_hot. The margin is 100 mV or more at every corner run. Run on 2026-12-25 with:
+
+    signoff sim records/records.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at tramp=1e-7,1e-5,1e-2 -j 4 --out build/records/ramps
+
+| corner | ramp | largest VCE (V) | margin under 1.5 V (mV) | largest VBC (V) | settling (us) | run |
+|---|---|---|---|---|---|---|
+| tt | 100 ns | 0.6731 | 827 | 0.1667 | 12.08 | startup/tt_tramp_1e-07 |
+| tt | 10 us | 0.6731 | 827 | 0.1664 | 9.849 | startup/tt_tramp_1e-05 |
+| tt | 10 ms | failed: doAnalyses: TRAN:  Timestep too small; time = 0.0037928, timestep = 1.25e-17: trouble with xdut.xcore.x245:npn13g2_nx_vbic-instance q.xdut.xcore.x245.qnpn13g2 |  |  |  | startup/tt_tramp_0.01 |
+| slow_cold | 100 ns | 0.7617 | 738 | 0.1178 | 21.88 | startup/slow_cold_tramp_1e-07 |
+| slow_cold | 10 us | 0.7617 | 738 | 0.1168 | 19.96 | startup/slow_cold_tramp_1e-05 |
+| slow_cold | 10 ms | failed: doAnalyses: TRAN:  Timestep too small; time = 0.00690155, timestep = 1.25e-17: trouble with xdut.xcore.x245:npn13g2_nx_vbic-instance q.xdut.xcore.x245.qnpn13g2 |  |  |  | startup/slow_cold_tramp_0.01 |
+| fast_hot | 100 ns | 0.5381 | 962 | 0.2117 | 8.833 | startup/fast_hot_tramp_1e-07 |
+| fast_hot | 10 us | 0.5381 | 962 | 0.2109 | 6.426 | startup/fast_hot_tramp_1e-05 |
+| fast_hot | 10 ms | 0.54 | 960 | 0.4815 | 0 | startup/fast_hot_tramp_0.01 |
+
+## Device currents in the core
+
+benches/core_records.sp reads device currents inside bgr_core on the schematic, with nominal devices: the largest clamp current and reverse base-emitter voltage during a 10 us power-up, the largest clamp current over a -40 to 125 C sweep, and the MPA to MPB current ratio at 25 C. Run on 2026-12-25 with:
+
+    signoff sim records/records.toml core_records --corner tt,slow_cold,fast_hot --schematic -j 4 --out build/records/core
+
+| corner | clamp at power-up (uA) | reverse VBE at power-up (V) | clamp over temperature (uA) | MPA/MPB at 25 C | run |
+|---|---|---|---|---|---|
+| tt | 1.872e-08 | -1.709e-54 | 3.694e-06 | 1.0000 | core_records/tt |
+| slow_cold | 4.632e-12 | -1.252e-95 | 1.375e-06 | 1.0000 | core_records/slow_cold |
+| fast_hot | 1.02e-05 | -2.403e-44 | 1.068e-05 | 1.0000 | core_records/fast_hot |
+
+## Mismatch samples
+
+tc, iout, pad and startup with 50 mismatch samples at each corner, each sample trimmed at 27 C as on the tester. The draw is seed 1729, the project's own, so these samples are not those of the sign-off rows. Settling is counted from the end of the 10 us ramp. The worst value is judged against the limit of the locked row, and the sigma is that of the samples (n - 1). Run on 2026-12-25 with:
+
+    signoff sim records/records.toml tc iout pad startup --corner tt,slow_cold,fast_hot --samples 50 --seed 1729 -j 4 --out build/records/samples
+
+Runs are in build/records/samples/spec/BENCH/CORNER_sample_SEED, and the values behind each line in build/records/samples/values.
+
+| figure | corner | limit | samples with a figure | worst | mean | sigma |
+|---|---|---|---|---|---|---|
+| tc.tc_ppm | tt | at most 60 | 50 of 50 | 13.51 | 9.727 | 1.821 |
+| tc.tc_ppm | slow_cold | at most 60 | 50 of 50 | 15.37 | 9.475 | 1.921 |
+| tc.tc_ppm | fast_hot | at most 60 | 50 of 50 | 15.57 | 10.93 | 2.125 |
+| iout.err_pct | tt | at most 5 | 50 of 50 | 1.797 | 1.02 | 0.3693 |
+| iout.err_pct | slow_cold | at most 5 | 50 of 50 | 1.907 | 1.153 | 0.369 |
+| iout.err_pct | fast_hot | at most 5 | 50 of 50 | 2.003 | 1.052 | 0.35 |
+| pad.err_pct | tt | at most 2 | 50 of 50 | 0.8279 | 0.4264 | 0.182 |
+| pad.err_pct | slow_cold | at most 2 | 50 of 50 | 0.8972 | 0.4624 | 0.1967 |
+| pad.err_pct | fast_hot | at most 2 | 50 of 50 | 0.7919 | 0.3713 | 0.1495 |
+| startup.settle_us | tt | at most 50 | 50 of 50 | 10.25 | 9.857 | 0.17 |
+| startup.settle_us | slow_cold | at most 50 | 50 of 50 | 20.84 | 19.98 | 0.3831 |
+| startup.settle_us | fast_hot | at most 50 | 50 of 50 | 6.586 | 6.43 | 0.06588 |
+| startup.vce_max_v | tt | at most 1.5 | 50 of 50 | 0.722 | 0.6809 | 0.01175 |
+| startup.vce_max_v | slow_cold | at most 1.5 | 50 of 50 | 0.8085 | 0.7693 | 0.01128 |
+| startup.vce_max_v | fast_hot | at most 1.5 | 50 of 50 | 0.5875 | 0.5454 | 0.01205 |
+
+### Samples without a figure
+
+Every sample gave every figure.
+
+### Trim codes
+
+A code range is usable when the mean +- 4 sigma of the chosen codes lies inside 0 to 15.
+
+| code | testbench | corner | samples | mean | sigma | lowest | highest | mean +- 4 sigma | inside 0 to 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| trim_v_code | tc | tt | 50 of 50 | 7.26 | 1.242 | 4 | 10 | 2.291 to 12.23 | yes |
+| trim_v_code | tc | slow_cold | 50 of 50 | 6.28 | 1.213 | 3 | 9 | 1.429 to 11.13 | yes |
+| trim_v_code | tc | fast_hot | 50 of 50 | 7.66 | 1.189 | 5 | 11 | 2.906 to 12.41 | yes |
+| trim_v_code | iout | tt | 50 of 50 | 7.26 | 1.242 | 4 | 10 | 2.291 to 12.23 | yes |
+| trim_v_code | iout | slow_cold | 50 of 50 | 6.28 | 1.213 | 3 | 9 | 1.429 to 11.13 | yes |
+| trim_v_code | iout | fast_hot | 50 of 50 | 7.66 | 1.189 | 5 | 11 | 2.906 to 12.41 | yes |
+| trim_i_code | iout | tt | 50 of 50 | 8.04 | 0.2828 | 7 | 9 | 6.909 to 9.171 | yes |
+| trim_i_code | iout | slow_cold | 50 of 50 | 13.38 | 0.4903 | 13 | 14 | 11.42 to 15.34 | no |
+| trim_i_code | iout | fast_hot | 50 of 50 | 1.68 | 0.4712 | 1 | 2 | -0.2048 to 3.565 | no |
+| trim_v_code | pad | tt | 50 of 50 | 7.26 | 1.242 | 4 | 10 | 2.291 to 12.23 | yes |
+| trim_v_code | pad | slow_cold | 50 of 50 | 6.28 | 1.213 | 3 | 9 | 1.429 to 11.13 | yes |
+| trim_v_code | pad | fast_hot | 50 of 50 | 7.66 | 1.189 | 5 | 11 | 2.906 to 12.41 | yes |
+| trim_i_code | pad | tt | 50 of 50 | 8.04 | 0.2828 | 7 | 9 | 6.909 to 9.171 | yes |
+| trim_i_code | pad | slow_cold | 50 of 50 | 13.38 | 0.4903 | 13 | 14 | 11.42 to 15.34 | no |
+| trim_i_code | pad | fast_hot | 50 of 50 | 1.68 | 0.4712 | 1 | 2 | -0.2048 to 3.565 | no |
 
 ## Crossings
 
