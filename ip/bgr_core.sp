@@ -138,11 +138,11 @@ xin0n tvn0 tv0 vss vss sg13_hv_nmos w=1u l=0.5u
 * matched sources, ABBA of 4 um units
 * About 0.3 V across each degeneration resistor divides the effect of the pair's threshold
 * mismatch on the branch ratio, which the 27 C trim cannot take out over temperature.
-xmpa1 ca pg sa vdd sg13_hv_pmos w=4u l=4u
+xmpa1 ca pg sa vdd sg13_hv_pmos w=4u l=4u   $ two units a side, 32 um2 for the ratio match
 xmpa2 ca pg sa vdd sg13_hv_pmos w=4u l=4u
 xmpb1 cb pg sb vdd sg13_hv_pmos w=4u l=4u
 xmpb2 cb pg sb vdd sg13_hv_pmos w=4u l=4u
-xrsa1 vdd sa1 vss rppd w=0.5u l=57.5u
+xrsa1 vdd sa1 vss rppd w=0.5u l=57.5u      $ two straight units, 60 kohm and about 0.3 V a side
 xrsa2 sa1 sa vss rppd w=0.5u l=57.5u
 xrsb1 vdd sb1 vss rppd w=0.5u l=57.5u
 xrsb2 sb1 sb vss rppd w=0.5u l=57.5u
@@ -177,8 +177,8 @@ xrcm9 rc8 rc9 vss rppd w=0.5u l=192.5u
 xrcm10 rc9 vb vss rppd w=0.5u l=192.5u
 
 * collectors tied to vb while startup kicks and just after, so each npn13G2 is a diode and never saturates
-xmpca ca tie vb vss sg13_hv_nmos w=4u l=0.5u
-xmpcb cb tie vb vss sg13_hv_nmos w=4u l=0.5u
+xmpca ca tie vb vss sg13_hv_nmos w=4u l=0.5u   $ wide for a low drop at the kick current, short for little charge at release
+xmpcb cb tie vb vss sg13_hv_nmos w=4u l=0.5u   $ same as xmpca
 
 * pg follows vdd at high frequency
 xcpv vdd pg cap_cmim w=10u l=10u

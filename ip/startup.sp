@@ -27,14 +27,14 @@ xckb kickb vss cap_cmim w=25u l=25u
 * squared up by an inverter. The second stage lets the tie fall slowly, so the switch
 * charge and the amp_main output stage reach vb over a few hundred ns, where the Brokaw
 * loop takes them up. A 30 ns fall threw vb by 85 mV and stopped the solver in Q1.
-xmtp tdly kickb vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmtn tdly kickb ntd vss sg13_hv_nmos w=1u l=1u
+xmtp tdly kickb vdd vdd sg13_hv_pmos w=1u l=0.5u  $ logic size, recharges tdly while kicked
+xmtn tdly kickb ntd vss sg13_hv_nmos w=1u l=1u    $ switch only, xmtd sets the current
 xmtd ntd bias vss vss sg13_hv_nmos w=1u l=8u   $ 0.5 uA from the 4 uA diode
 xctie tdly vss cap_cmim w=17.5u l=17.5u         $ 0.46 pF, at least 1 us to the inverter threshold at fast_hot
-xmt1p tieb tdly vdd vdd sg13_hv_pmos w=1u l=1u
-xmt1n tieb tdly vss vss sg13_hv_nmos w=1u l=1u
-xmt2p tie tieb vdd vdd sg13_hv_pmos w=2u l=0.5u
-xmt2n tie tieb nt2 vss sg13_hv_nmos w=1u l=0.5u
+xmt1p tieb tdly vdd vdd sg13_hv_pmos w=1u l=1u   $ logic size
+xmt1n tieb tdly vss vss sg13_hv_nmos w=1u l=1u   $ logic size
+xmt2p tie tieb vdd vdd sg13_hv_pmos w=2u l=0.5u  $ strong, the tie closes at once
+xmt2n tie tieb nt2 vss sg13_hv_nmos w=1u l=0.5u  $ switch only, xmt2d sets the fall
 xmt2d nt2 bias vss vss sg13_hv_nmos w=1u l=8u  $ 0.5 uA, the tie lets go over about 200 ns
 
 * hold pg at vdd while kicked

@@ -151,7 +151,7 @@ Q2 has 60 unit emitters against Q1's 4 (the plan has 32 against 4), and each res
 
 ## Layout
 
-layout/core.tcl draws bgr_core and amp_main in Magic with the kit's device generators and the kit's own npn13G2 cell, and `make layout` writes build/gds/bgr_core.gds and build/gds/amp_main.gds. `make pictures` renders the PNGs below with KLayout. Every port and every inner net that a testbench probes or sets a nodeset on is labelled in the top cell.
+layout/core.tcl draws bgr_core and amp_main in Magic with the kit's device generators and the kit's own npn13G2 cell, and `make layout` writes build/gds/bgr_core.gds and build/gds/amp_main.gds. The sizes below are the outlines that layout/core.tcl draws, and the areas in the results come from the LVS of the same CI run. `make pictures` renders the PNGs below with KLayout. Every port and every inner net that a testbench probes or sets a nodeset on is labelled in the top cell.
 
 | block | size (um) | arrangement |
 |---|---|---|

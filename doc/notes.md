@@ -92,7 +92,7 @@ When the 4 Mohm collector-mean load was first split into 40 short units, the col
 
 ## TRIM_I centre and step
 
-The converter's range ran from about -12 % to +19 %, so at ff with bcs passives the nominal code sat at the bottom. The copy current at 27 C over all 16 codes, with nominal devices and the extracted core, puts the ideal code at 1.8 at fast_hot, 8.4 at tt and 14.0 at slow_cold with the main part of rI at 4 x 93.2 um, and the largest step at 1.93 % (slow_cold, codes 14 to 15). The main part is now 4 x 92.5 um, which moves every ideal code down by 0.37, to about 1.4, 8.1 and 13.6, with 1.4 codes to each end. Each trim unit is 7.4 um, so the step stays under 2 %. rppd, the converter's MOS and the core's VREF spread the untrimmed current by about 22 % between fast_hot and slow_cold, while 15 steps of under 2 % span about 28 %, so no range of that step keeps every corner's nominal code between 4 and 11. The step was kept under 2 %.
+The converter's range ran from about -12 % to +19 %, so at ff with bcs passives the nominal code sat at the bottom. A scratch copy of the func testbench that printed the copy current at 27 C for all 16 codes (signoff sim at the three corners, nominal devices, extracted core, not kept) puts the ideal code at 1.8 at fast_hot, 8.4 at tt and 14.0 at slow_cold with the main part of rI at 4 x 93.2 um, and the largest step at 1.93 % (slow_cold, codes 14 to 15). The main part is now 4 x 92.5 um, which moves every ideal code down by 0.37, to about 1.4, 8.1 and 13.6, with 1.4 codes to each end. Each trim unit is 7.4 um, so the step stays under 2 %. rppd, the converter's MOS and the core's VREF spread the untrimmed current by about 22 % between fast_hot and slow_cold, while 15 steps of under 2 % span about 28 %, so no range of that step keeps every corner's nominal code between 4 and 11. The step was kept under 2 %.
 
 ## 10 ms supply ramp stops the solver
 
