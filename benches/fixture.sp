@@ -39,15 +39,19 @@ cl2 iout2 0 2p
 cl3 iout3 0 2p
 
 * analog pad and tester, a 1 Gohm 50 pF voltmeter or a forcing ammeter
-* in normal mode the tester holds the pad at 0 V, because a floating pad leaves the
-* operating point to pA diode leakage, which ngspice cannot resolve at every temperature
+* In normal mode the tester holds the pad at 0 V, its usual state on the production
+* tester. atest_open=1 takes the tester off the pad in normal mode, as for an unbonded
+* pad in the field. The switch follows the ten parameter, so a bench that changes mode
+* within one transient (events) keeps the tester on the pad.
 * the pad's resistors take their body from sub!, which the pad library leaves open
 .global sub!
 vsub sub! 0 0
+.param atest_open=0
 xpad 0 vdd 0 vdd pad atest sg13g2_IOPadAnalog
-rtester pad 0 1g
-ctester pad 0 50p
-rforce force pad {rforce}
+rprobe pad tester {1 + 1e15*atest_open*(1 - ten)}
+rtester tester 0 1g
+ctester tester 0 50p
+rforce force tester {rforce}
 
 * trim targets as nodes the control scripts can read
 vtarget vtarget 0 {vref_target}

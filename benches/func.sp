@@ -51,6 +51,8 @@ end
 alterparam ticode = $&icode
 
 * normal mode at the corner temperature
+* With atest_open=1 the fixture takes the tester off the pad from here on. Both searches
+* above keep it on, as the production tester does.
 alterparam ten = 0
 alterparam vforce = 0
 alterparam rforce = 1

@@ -2,6 +2,7 @@ punto-bias supply current in normal mode, from a transient after power-up
 .include ip/bias_top.sp
 .include ip/bias_target.sp
 .param tvcode=8 ticode=8 ten=0 tsel=0 vhold=0.5 vforce=0 rforce=1
+* the whole run is in normal mode, so atest_open=1 leaves the pad unconnected throughout
 vdd vdd 0 pwl 0 0 10u {vdd}
 .include benches/mode.sp
 .include benches/fixture.sp

@@ -76,9 +76,18 @@ while k < length(off)
   end
   let k = k + 1
 end
+
+* output currents for the datasheet curves
+* They are copied under names of their own, because wrdata reads "-i(vh0) -i(vh1)" as one
+* expression and iout0 to iout3 are already node names.
+let sink0 = -i(vh0)
+let sink1 = -i(vh1)
+let sink2 = -i(vh2)
+let sink3 = -i(vh3)
 echo "trim_v_code = $&vcode"
 echo "trim_i_code = $&icode"
 if const.failed = 0
+  wrdata iout.dat sink0 sink1 sink2 sink3
   echo "err_pct = $&worst"
 else
   echo "iout: the core left its operating point"

@@ -9,28 +9,7 @@ vdd vdd 0 {vdd}
 * the top wiring with each loop opened for its probe: the brokaw and converter loops at
 * their amplifier outputs, the common-mode loop at the cmfb_amp input gate, because its
 * miller capacitor returns from n1 to the collector mean without passing pg
-.subckt bias_top_probed vdd vss iout0 iout1 iout2 iout3 atest test_en test_sel tv0 tv1 tv2 tv3 ti0 ti1 ti2 ti3 vref_amp vref cm cm_gate gate_amp gate
-xbias bias_main bias_cm bias_v2i bias_su vdd vss bias
-xcore vref ca cb cm pg tie tv0 tv1 tv2 tv3 vdd vss bgr_core
-xamp ca cb vref_amp tie bias_main vdd vss amp_main
-xcmfb cm_gate cm vref pg kick bias_cm vdd vss cmfb_amp
-xstart pg vref kick tie bias_su vdd vss startup
-xv2iamp fb vref gate_amp bias_v2i vdd vss v2i_amp
-xv2i gate fb ti0 ti1 ti2 ti3 pg iref vdd vss v2i
-xsinks iref iout0 iout1 iout2 iout3 copy copy_en vdd vss sinks
-xtmux vref copy atest test_en test_sel copy_en vdd vss tmux
-cwvref vref vss 40f
-cwpg pg vss 40f
-cwgate gate vss 20f
-cwfb fb vss 10f
-cwiref iref vss 60f
-cwcopy copy vss 20f
-cwbias1 bias_main vss 20f
-cwbias2 bias_cm vss 20f
-cwbias3 bias_v2i vss 20f
-cwbias4 bias_su vss 20f
-cwatest atest vss 40f
-.ends bias_top_probed
+.include benches/loops_top.sp
 
 xdut vdd 0 iout0 iout1 iout2 iout3 atest test_en test_sel tv0 tv1 tv2 tv3 ti0 ti1 ti2 ti3 vref_amp vref cm cm_gate gate_amp gate bias_top_probed
 

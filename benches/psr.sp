@@ -46,12 +46,14 @@ op
 if abs(v(xdut.cm) - v(xdut.vref)) > 0.1
   let failed = 1
 end
-ac dec 10 1 1meg
+ac dec 10 1 10meg
 meas ac psr find vdb(xdut.vref) at=100
 meas ac psr_1k find vdb(xdut.vref) at=1k
+let vref_db = vdb(xdut.vref)
 echo "trim_v_code = $&vcode"
 echo "psr_1khz_db = $&psr_1k"
 if failed = 0
+  wrdata psr.dat vref_db
   echo "psr_db = $&psr"
 else
   echo "psr: the core left its operating point"

@@ -2,6 +2,7 @@ punto-bias power-up from a 10 us supply ramp, settling and every npn13G2 voltage
 .include ip/bias_top.sp
 .include ip/bias_target.sp
 .param tvcode=8 ticode=8 ten=0 tsel=0 vhold=0.5 vforce=0 rforce=1
+* the whole run is in normal mode, so atest_open=1 leaves the pad unconnected throughout
 * tramp is the supply ramp, 10 us for sign-off; make records runs 1 us and 1 ms
 .param tramp=10u
 .csparam tramp={tramp}

@@ -18,6 +18,7 @@ let vcode = -1
 let k = 0
 let tk = 0
 let offmax = 0
+let vpin = 0
 
 * vref search at 27 C, read on the pin
 option temp=27
@@ -38,6 +39,7 @@ end
 if v(tvfix)[0] > -0.5
   let vcode = v(tvfix)[0]
 end
+let vpin = v(pad)[vcode]
 
 alterparam tvcode = $&vcode
 
@@ -70,6 +72,7 @@ else
   echo "tc: the core left its operating point"
 end
 echo "trim_v_code = $&vcode"
+echo "vref_pin_v = $&vpin"
 let offmv = 1000*const.offmax
 echo "cm_offset_max_mv = $&offmv"
 .endc

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/records.tcl [crossings] [--samples N] [--corners A,B] [--jobs N] [--doc FILE]  (from the project's root)
+# usage: tclsh scripts/records.tcl [crossings|figures] [--samples N] [--corners A,B] [--jobs N] [--doc FILE]  (from the project's root)
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set records_config records/records.toml
@@ -15,14 +15,14 @@ set doc doc/records.md
 set part records
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/records.tcl \[crossings\] \[--samples N\] \[--corners A,B\] \[--jobs N\] \[--doc FILE\]"
+    puts stderr "usage: tclsh scripts/records.tcl \[crossings|figures\] \[--samples N\] \[--corners A,B\] \[--jobs N\] \[--doc FILE\]"
     exit 2
 }
 
 # options
 set arguments $argv
-if {[lindex $arguments 0] eq "crossings"} {
-    set part crossings
+if {[lindex $arguments 0] in {crossings figures}} {
+    set part [lindex $arguments 0]
     set arguments [lrange $arguments 1 end]
 }
 if {[llength $arguments] % 2 != 0} {
@@ -56,7 +56,7 @@ foreach {option value} $arguments {
         }
     }
 }
-set invocation [expr {[llength $argv] > 1 || ([llength $argv] == 1 && $part ne "crossings")
+set invocation [expr {[llength $argv] > 1 || ([llength $argv] == 1 && $part eq "records")
         ? "tclsh scripts/records.tcl [join $argv]" : "make $part"}]
 
 proc tool {script args} {
@@ -622,6 +622,201 @@ proc samples_section {corners} {
             [table {code testbench corner samples mean sigma lowest highest {mean +- 4 sigma} {inside 0 to 15}} $code_rows]] \n]
 }
 
+# characteristics of the trimmed circuit
+
+# the figures NAMES of BENCH at each corner as a dict, or "failed: reason"; and the run
+proc figures_of {folder bench names corners output} {
+    set found [runs $folder $bench $corners]
+    set results {}
+    foreach corner $corners {
+        set path [run_at $found $corner]
+        if {$path eq ""} {
+            dict set results $corner [list "failed: [missing $output]" ""]
+            continue
+        }
+        set reason [failure $path $bench]
+        set values {}
+        foreach name $names {
+            if {$reason eq "" && [catch {figure $path $name} number]} {
+                set reason $number
+            }
+            if {$reason eq ""} {
+                dict set values $name $number
+            }
+        }
+        if {$reason ne ""} {
+            set values "failed: [cell $reason]"
+        }
+        dict set results $corner [list $values "$bench/[file tail $path]"]
+    }
+    return $results
+}
+
+proc figures_section {corners} {
+    global records_config invocation
+    lassign [simulate figures $records_config {compliance line noise trims} $corners --samples 0] command output
+    set conditions {}
+    foreach table [toml_tables $records_config corner] {
+        dict set conditions [dict get $table name] "[dict get $table vdd] V, [dict get $table temp] C"
+    }
+
+    # output compliance
+    set outputs {iout0_dev_pct iout1_dev_pct iout2_dev_pct iout3_dev_pct}
+    set results [figures_of figures compliance [list trim_v_code trim_i_code vdd_v {*}$outputs hold_1pct_v] \
+            $corners $output]
+    set rows {}
+    set held {}
+    set short {}
+    set failed {}
+    foreach corner $corners {
+        lassign [dict get $results $corner] values name
+        if {[string match "failed: *" $values]} {
+            lappend rows [list $corner [dict get $conditions $corner] $values "" "" "" "" "" $name]
+            lappend failed $corner
+            continue
+        }
+        set cells [list $corner [dict get $conditions $corner] \
+                "[dict get $values trim_v_code], [dict get $values trim_i_code]"]
+        foreach quantity $outputs {
+            lappend cells [show [dict get $values $quantity]]
+        }
+        set top [dict get $values hold_1pct_v]
+        lappend rows [list {*}$cells [format %.2f $top] $name]
+        if {$top >= [dict get $values vdd_v] - 1e-3} {
+            lappend held $corner
+        } else {
+            lappend short "[format %.2f $top] V at $corner"
+        }
+    }
+    set words {}
+    if {[llength $short]} {
+        lappend words "The outputs stay within 1 % only up to [join $short {, }], so they do not hold\
+                1 % over the pin range of 0.5 V to VDD there."
+    }
+    if {[llength $held]} {
+        lappend words "They hold 1 % up to VDD at [join $held {, }]."
+    }
+    if {[llength $failed]} {
+        lappend words "The run failed at [join $failed {, }]."
+    }
+    set compliance [join [list "### Output compliance" "" \
+            "Both trims are searched at 27 C as on the tester. Then, in normal mode at the corner's\
+            temperature, each output is swept from 0.5 V to VDD by its holding source in 10 mV steps, with\
+            the other three held at 0.5 V. The deviation is the largest distance of the output current from\
+            its own current at 0.5 V, and the last column is the highest voltage up to which all four stay\
+            within 1 % of it, interpolated between steps. Voltages are those of the holding source, which\
+            sits 2 mV above the pin behind the 100 ohm line. [join $words]" "" \
+            [table {corner {VDD, temperature} {TRIM_V, TRIM_I} {IOUT0 deviation (%)} {IOUT1 deviation (%)}
+                    {IOUT2 deviation (%)} {IOUT3 deviation (%)}
+                    {within 1 % up to (V)} run} $rows]] \n]
+
+    # line regulation
+    set results [figures_of figures line {trim_v_code trim_i_code vref_line_mv_per_v vref_line_ppm_per_v
+            iout_line_pct_per_v} $corners $output]
+    set rows {}
+    foreach corner $corners {
+        lassign [dict get $results $corner] values name
+        if {[string match "failed: *" $values]} {
+            lappend rows [list $corner [dict get $conditions $corner] $values "" "" "" $name]
+            continue
+        }
+        lappend rows [list $corner [dict get $conditions $corner] \
+                "[dict get $values trim_v_code], [dict get $values trim_i_code]" \
+                [show [dict get $values vref_line_mv_per_v]] \
+                [show [dict get $values vref_line_ppm_per_v]] [show [dict get $values iout_line_pct_per_v]] $name]
+    }
+    set line [join [list "### Line regulation" "" \
+            "After both trims at 27 C, VDD is swept from 2.7 to 3.6 V in 50 mV steps in normal mode at the\
+            corner's temperature, with the outputs at 0.5 V. Each figure is the spread over the sweep (largest\
+            minus smallest value) divided by 0.9 V, for VREF in mV/V and relative to its mean in ppm/V, and for\
+            the outputs relative to each output's mean, the worst of the four." "" \
+            [table {corner {VDD, temperature} {TRIM_V, TRIM_I} {VREF (mV/V)} {VREF (ppm/V)} {outputs (%/V)} run} \
+                    $rows]] \n]
+
+    # noise of vref
+    set results [figures_of figures noise {trim_v_code noise_lf_uv noise_hf_uv noise_1khz_nv negative_sources
+            negative_lf_uv negative_hf_uv} $corners $output]
+    set rows {}
+    set negative {}
+    set measured {}
+    foreach corner $corners {
+        lassign [dict get $results $corner] values name
+        if {[string match "failed: *" $values]} {
+            lappend rows [list $corner [dict get $conditions $corner] $values "" "" "" "" "" $name]
+            continue
+        }
+        lappend measured $corner
+        set count [expr {round([dict get $values negative_sources])}]
+        if {$count > 0} {
+            lappend negative "$count at $corner"
+        }
+        lappend rows [list $corner [dict get $conditions $corner] [dict get $values trim_v_code] \
+                [show [dict get $values noise_lf_uv]] [show [dict get $values noise_hf_uv]] \
+                [show [dict get $values noise_1khz_nv]] $count \
+                "[show [dict get $values negative_lf_uv]], [show [dict get $values negative_hf_uv]]" $name]
+    }
+    if {[llength $negative]} {
+        set negative_text "Sources with a negative density were found ([join $negative {, }]). They are kept in\
+                the sums as the models give them, and their part is shown beside the sums. A thermal density\
+                is never below zero, so each such sum is a lower bound."
+    } elseif {[llength $measured]} {
+        set negative_text "No source of any device had a negative density at [join $measured {, }], so\
+                the sums hold no negative part."
+    } else {
+        set negative_text ""
+    }
+    set noise [join [list "### Noise of VREF" "" \
+            [string trimright "After the TRIM_V search at 27 C, .noise runs on VREF in normal mode at the corner's temperature,\
+            from 0.1 Hz to 100 kHz at 10 points a decade. ngspice's per-device totals are wrong for the kit's\
+            OSDI devices, so scripts/noise.tcl sums the noise sources of every device in V^2/Hz, integrates\
+            the sum over each band as a power law between points, and checks it against ngspice's own output\
+            spectrum to 1 %. A fully-on high-voltage switch can be given a negative thermal density by some\
+            models, which would lower the sum, and the closed TRIM_V switches in R1's current path are such\
+            devices. Sources below zero are therefore counted, and their band noise is shown.\
+            $negative_text"] "" \
+            [table {corner {VDD, temperature} TRIM_V {0.1 to 10 Hz (uV rms)} {10 Hz to 100 kHz (uV rms)}
+                    {1 kHz (nV/sqrt(Hz))} {sources below zero} {their part, both bands (uV rms)} run} $rows]] \n]
+
+    # trim transfer
+    set results [figures_of figures trims {trim_v_code trim_i_code vref_pin_trimmed_mv vref_range_mv
+            vref_step_mean_mv vref_step_max_mv vref_step_min_mv iout_trimmed_ua iout_code0_pct iout_code15_pct
+            iout_step_mean_pct iout_step_max_pct iout_step_min_pct} $corners $output]
+    set voltage_rows {}
+    set current_rows {}
+    foreach corner $corners {
+        lassign [dict get $results $corner] values name
+        if {[string match "failed: *" $values]} {
+            lappend voltage_rows [list $corner $values "" "" "" "" "" $name]
+            lappend current_rows [list $corner $values "" "" "" "" "" "" $name]
+            continue
+        }
+        lappend voltage_rows [list $corner [dict get $values trim_v_code] \
+                [format %.1f [dict get $values vref_pin_trimmed_mv]] [show [dict get $values vref_range_mv]] \
+                [show [dict get $values vref_step_mean_mv]] [show [dict get $values vref_step_max_mv]] \
+                [show [dict get $values vref_step_min_mv]] $name]
+        lappend current_rows [list $corner [dict get $values trim_i_code] \
+                [show [dict get $values iout_trimmed_ua]] [show [dict get $values iout_code0_pct]] \
+                [show [dict get $values iout_code15_pct]] [show [dict get $values iout_step_mean_pct]] \
+                [show [dict get $values iout_step_max_pct]] [show [dict get $values iout_step_min_pct]] $name]
+    }
+    set trims [join [list "### Trim transfer" "" \
+            "Both trims are searched at 27 C at the corner's process and supply. Then VREF is read on the pin\
+            in test mode for every TRIM_V code, with TRIM_I at its searched code, and the mean of the four\
+            outputs is read in normal mode for every TRIM_I code, with TRIM_V at its searched code. Steps are\
+            counted in the direction of the whole range, so a smallest step below zero would be a code that\
+            moves backwards. The mean TRIM_I step is the constant step that spans the range, and each TRIM_I\
+            step is relative to the current before it." "" \
+            [table {corner {TRIM_V code} {VREF on the pin (mV)} {code 0 to 15 (mV)} {mean step (mV)}
+                    {largest step (mV)} {smallest step (mV)} run} $voltage_rows] "" \
+            [table {corner {TRIM_I code} {output current (uA)} {code 0 (%)} {code 15 (%)} {mean step (%)}
+                    {largest step (%)} {smallest step (%)} run} $current_rows]] \n]
+
+    return [join [list "## Characteristics" "" \
+            "Characteristics of the trimmed circuit that no row of the specification covers, each from a\
+            testbench of its own, run once at each corner with nominal devices. Written by `$invocation` on [today], which runs:" "" \
+            "    $command" "" $compliance "" $line "" $noise "" $trims] \n]
+}
+
 # crossings of the specification's ranges
 
 proc crossings_section {corners} {
@@ -695,32 +890,44 @@ proc crossings_section {corners} {
             [table [list figure limit {*}$corners] $rows] "" $note_text] \n]
 }
 
-# the file keeps the other target's part
+# the file keeps the parts of the other targets, each from its heading to the next
 
 proc write_doc {part text} {
-    global doc invocation
+    global doc
     set old ""
     if {[file isfile $doc]} {
         set channel [open $doc]
         set old [read $channel]
         close $channel
     }
-    set head $old
-    set tail ""
-    if {[regexp -line -indices {^## Crossings$} $old where]} {
-        set head [string range $old 0 [expr {[lindex $where 0] - 1}]]
-        set tail [string range $old [lindex $where 0] end]
-    }
-    if {$part eq "crossings"} {
-        if {[string trim $head] eq ""} {
-            set head "# Records outside CI\n\n"
+    set marks {}
+    foreach {name heading} {figures "## Characteristics" crossings "## Crossings"} {
+        if {[regexp -line -indices "^$heading\$" $old where]} {
+            lappend marks [list [lindex $where 0] $name]
         }
-        set tail "[string trimright $text]\n"
-    } else {
-        set head "[string trimright $text]\n\n"
+    }
+    set parts [dict create records "" figures "" crossings ""]
+    set start 0
+    set current records
+    foreach mark [lsort -integer -index 0 $marks] {
+        lassign $mark position name
+        dict set parts $current [string range $old $start [expr {$position - 1}]]
+        set start $position
+        set current $name
+    }
+    dict set parts $current [string range $old $start end]
+    dict set parts $part $text
+    if {[string trim [dict get $parts records]] eq ""} {
+        dict set parts records "# Records outside CI"
+    }
+    set kept {}
+    foreach name {records figures crossings} {
+        if {[string trim [dict get $parts $name]] ne ""} {
+            lappend kept [string trim [dict get $parts $name]]
+        }
     }
     set channel [open $doc w]
-    puts -nonewline $channel "[string trimright $head]\n\n$tail"
+    puts $channel [join $kept \n\n]
     close $channel
 }
 
@@ -740,6 +947,12 @@ foreach corner $chosen {
     }
 }
 
+if {$part eq "figures"} {
+    set corners [expr {[llength $chosen] ? $chosen : {tt slow_cold fast_hot}}]
+    write_doc figures [figures_section $corners]
+    puts "records: characteristics written to $doc"
+    exit 0
+}
 if {$part eq "crossings"} {
     set corners [expr {[llength $chosen] ? $chosen : $known}]
     write_doc crossings [crossings_section $corners]
@@ -756,7 +969,8 @@ set intro "# Records outside CI
 These records are simulations of the whole circuit that CI does not run, because they take hours. bgr_core\
 and amp_main are simulated from their extracted layouts (make layout), and every other block from its\
 schematic in ip/.\
-They were written by `$invocation`, and the crossings section by `make crossings`. Each section names\
+They were written by `$invocation`, the characteristics section by `make figures` and the crossings\
+section by `make crossings`. Each section names\
 the command that made it and the date of its run, and each figure names its run folder under the\
 command's --out folder. A run that failed is listed with the first ngspice error or the testbench's own\
 failure line from its run.log."

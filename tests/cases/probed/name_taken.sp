@@ -1,0 +1,10 @@
+* a net already named as the opened amplifier output would be
+.include tests/cases/probed/leaves.sp
+.subckt bias_top vdd vss iout
+xcore vref ca cb cm pg vdd vss core
+xamp vref ca cb vdd vss amp_main
+xcmfb vref pg cm cm vdd vss cmfb_amp
+xv2iamp vdd vss fb vref gate v2i_amp
+xout gate fb iout vdd vss v2i
+rtap vref vref_amp 1
+.ends bias_top

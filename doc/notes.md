@@ -110,3 +110,40 @@ With the saturation removed, gear integration and a relative tolerance of 1e-4 r
 - The events run at tt stopped on the 10 ns edge of TEST_EN or TEST_SEL, with every node of the core at rest to within a millivolt, and ngspice named a Q1 unit. Which edge stopped moved with unrelated changes (the rI length, the shunt). An absolute current tolerance of 100 pA, instead of 1 pA, runs every edge through.
 
 Most singular-matrix warnings of the extracted core name inner nodes of the 36 dummy npn13G2, whose terminals all sit on vss, so their junctions carry no bias. A junction gmin of 10 pS converged one failing iout operating point, but it was tried in the same run as the starved pull-up above, and it is not kept. The configuration keeps gear, a relative tolerance of 1e-4, noopiter, a charge tolerance of 1 pC (for the pad's antenna diode), an absolute current tolerance of 100 pA and a 1e13 ohm shunt, each with its reason beside it. A current error of 100 pA is under 0.001 % of an output current, and 0.1 mV of the VREF reading through the 1 Mohm isolator, against a TRIM_V step of 6.4 mV.
+
+## Model fit of the supply term
+
+The first model bench stepped the supply inside the temperature sweep (a nested dc sweep, 2.7 to 3.6 V at each temperature). Each return from 3.6 V to 2.7 V at the next temperature restarted the operating point with gmin stepping, and the run at tt had not finished after 11 minutes. The supply term now comes from a second temperature sweep of the closed reference at the far end of the 2.7 to 3.6 V range. Fitted in one least-squares step with the other terms, that term also took up the part of VREF that is not linear in the TRIM_V code, because only code 8 ran at two supplies, and came out three times too large. L is now the mean difference of the two code-8 sweeps, and the other terms are fitted at the corner's supply alone.
+
+## Model fit with integer codes
+
+The first fit gave a TRIM_V step of 4.6 mV against the 6.5 mV that the sweeps show, and the model missed the transistors by 1.3 % at tt. The trim codes entered the normal equations as Tcl integers, so dividing them by the column scale truncated 8/15 to 0. The fitting step now converts every regressor to a double, and tests/measure/model.tcl fits integer codes to a known answer.
+
+## Output compliance
+
+With both trims searched at 27 C, each output swept from 0.5 V to VDD at the corner's temperature moves by up to 3.4 % at tt, 2.2 % at slow_cold and 4.4 % at fast_hot from its 0.5 V current, and all four stay within 1 % only up to 1.37 V, 1.25 V and 1.61 V (`tclsh scripts/records.tcl figures`, nominal devices, extracted core). The single 9 um sink has too little output resistance for 1 % over 3 V. A cascode would need its own bias line and about 0.2 V more headroom at the 0.5 V terminal, so the sinks were kept, and the datasheet gives 0.5 V to 1.25 V as the range within 1 % and the deviation up to VDD.
+
+## Unbonded test pad
+
+ATEST may be left unconnected in the field, while every testbench held it at 0 V in normal mode. With nothing on the pad, the power-up of the idd testbench at fast_hot made no progress past 0.50 us of the supply ramp (0.18 V of supply). ngspice gave no message, and its time step stayed near 1e-16 s while every node moved smoothly. The pad and atest are set only by the leakage of the pad's clamps and diodes, about 50 nA at tt and 1.65 V of supply, and the pad had floated to 0.1 V. In copies of the stopped deck, 1 pF on the pad ran through, and so did the run without the pad's PMOS clamp, while 10 Mohm on atest did not.
+
+Each partial cure moved the stop at tt, where the unchanged circuit ran through. A 0.5 um by 20 um pull-down on atest stopped at 0.44 us, 1 pF on atest at 1.70 us (0.56 V of supply, atest again near 0.08 V), and an inverter on TEST_EN with nothing on atest at 0.44 us. Turning off the npn13G2 self-heating, ideal resistors in place of the pad's rppd and a hold on the copy node changed nothing there, while a trial 100 kohm from atest to vss ran through every one of them. tmux now takes atest to vss in normal mode through 100 kohm of rppd and an NMOS switched from TEST_EN, and 1 pF of cap_cmim carries atest below the threshold of that NMOS, where the hold alone still stopped at tt (0.47 us). The hold is on atest rather than on vi, because vi follows vref in every mode and a hold there would draw 1 uA from vref through the isolator. Dc runs of the path alone give:
+
+| hold path | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| resistance in normal mode | 99 kohm | 108 kohm | 91 kohm |
+| current from a pad forced to VDD in normal mode | 33 uA | 25 uA | 40 uA |
+| leakage in test mode, 1.04 V across the path | 41 fA | 1.1 fA | 72 pA |
+
+With a logic-size inverter, the events testbench at tt stopped at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a timestep too small in a Q1 unit. The inverter is now weak (0.5 um by 4 um and by 8 um), so the hold lets go of a forced pad over tens of nanoseconds, and every edge runs through at all three corners (`signoff sim signoff/bias.toml events --corner tt,slow_cold,fast_hot`, 0.75, 0.85 and 0.61 V of VCE). A still weaker inverter (10 um and 20 um) stopped the same run at 160 us instead, on the edge with ATEST at 0 V, where the hold carries no current. This is the stop described under "Simulator options after the tie", moved off the sign-off runs rather than cured.
+
+The fixture's atest_open parameter takes the tester off the pad in normal mode, and project rows run func, idd and startup that way at every corner with nominal devices. The trim searches of func keep the tester on the pad. With the pad open, `signoff sim signoff/bias.toml func idd startup --corner CORNER` gives:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| largest output error, func | 0.11 % | 1.05 % | 0.57 % |
+| supply current, idd | 58.8 uA | 45.8 uA | 78.6 uA |
+| settling, startup | 9.85 us | 19.96 us | 6.43 us |
+| largest VCE, startup | 0.67 V | 0.76 V | 0.54 V |
+
+func and idd give the same figures with the pad held, and so does startup at tt. The pad testbench at tt (0.68 %, 20 samples) and the loops testbench at tt give the figures of the last sign-off run, except the overshoot of the collector mean after its 1 mV step, 0.0001 % against 0.0003 %.

@@ -105,6 +105,58 @@ A code range is usable when the mean +- 4 sigma of the chosen codes lies inside 
 | trim_i_code | pad | slow_cold | 50 of 50 | 13.38 | 0.4903 | 13 | 14 | 11.42 to 15.34 | no |
 | trim_i_code | pad | fast_hot | 50 of 50 | 1.68 | 0.4712 | 1 | 2 | -0.2048 to 3.565 | no |
 
+## Characteristics
+
+Characteristics of the trimmed circuit that no row of the specification covers, each from a testbench of its own, run once at each corner with nominal devices. Written by `tclsh scripts/records.tcl figures --jobs 2` on 2026-12-25, which runs:
+
+    signoff sim records/records.toml compliance line noise trims --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/records/figures
+
+### Output compliance
+
+Both trims are searched at 27 C as on the tester. Then, in normal mode at the corner's temperature, each output is swept from 0.5 V to VDD by its holding source in 10 mV steps, with the other three held at 0.5 V. The deviation is the largest distance of the output current from its own current at 0.5 V, and the last column is the highest voltage up to which all four stay within 1 % of it, interpolated between steps. Voltages are those of the holding source, which sits 2 mV above the pin behind the 100 ohm line. The outputs stay within 1 % only up to 1.37 V at tt, 1.25 V at slow_cold, 1.61 V at fast_hot, so they do not hold 1 % over the pin range of 0.5 V to VDD there.
+
+| corner | VDD, temperature | TRIM_V, TRIM_I | IOUT0 deviation (%) | IOUT1 deviation (%) | IOUT2 deviation (%) | IOUT3 deviation (%) | within 1 % up to (V) | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 V, 27 C | 7, 8 | 3.392 | 3.392 | 3.392 | 3.392 | 1.37 | compliance/tt |
+| slow_cold | 2.7 V, -40 C | 6, 13 | 2.199 | 2.199 | 2.199 | 2.199 | 1.25 | compliance/slow_cold |
+| fast_hot | 3.6 V, 125 C | 8, 1 | 4.4 | 4.4 | 4.4 | 4.4 | 1.61 | compliance/fast_hot |
+
+### Line regulation
+
+After both trims at 27 C, VDD is swept from 2.7 to 3.6 V in 50 mV steps in normal mode at the corner's temperature, with the outputs at 0.5 V. Each figure is the spread over the sweep (largest minus smallest value) divided by 0.9 V, for VREF in mV/V and relative to its mean in ppm/V, and for the outputs relative to each output's mean, the worst of the four.
+
+| corner | VDD, temperature | TRIM_V, TRIM_I | VREF (mV/V) | VREF (ppm/V) | outputs (%/V) | run |
+|---|---|---|---|---|---|---|
+| tt | 3.3 V, 27 C | 7, 8 | 0.01798 | 17.25 | 0.007579 | line/tt |
+| slow_cold | 2.7 V, -40 C | 6, 13 | 0.01618 | 15.55 | 0.02131 | line/slow_cold |
+| fast_hot | 3.6 V, 125 C | 8, 1 | 0.1141 | 109.1 | 0.005274 | line/fast_hot |
+
+### Noise of VREF
+
+After the TRIM_V search at 27 C, .noise runs on VREF in normal mode at the corner's temperature, from 0.1 Hz to 100 kHz at 10 points a decade. ngspice's per-device totals are wrong for the kit's OSDI devices, so scripts/noise.tcl sums the noise sources of every device in V^2/Hz, integrates the sum over each band as a power law between points, and checks it against ngspice's own output spectrum to 1 %. A fully-on high-voltage switch can be given a negative thermal density by some models, which would lower the sum, and the closed TRIM_V switches in R1's current path are such devices. Sources below zero are therefore counted, and their band noise is shown. No source of any device had a negative density at tt, slow_cold, fast_hot, so the sums hold no negative part.
+
+| corner | VDD, temperature | TRIM_V | 0.1 to 10 Hz (uV rms) | 10 Hz to 100 kHz (uV rms) | 1 kHz (nV/sqrt(Hz)) | sources below zero | their part, both bands (uV rms) | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 V, 27 C | 7 | 13.61 | 41.58 | 183.4 | 0 | 0, 0 | noise/tt |
+| slow_cold | 2.7 V, -40 C | 6 | 10.96 | 37.28 | 156.6 | 0 | 0, 0 | noise/slow_cold |
+| fast_hot | 3.6 V, 125 C | 8 | 17.75 | 47.36 | 222.6 | 0 | 0, 0 | noise/fast_hot |
+
+### Trim transfer
+
+Both trims are searched at 27 C at the corner's process and supply. Then VREF is read on the pin in test mode for every TRIM_V code, with TRIM_I at its searched code, and the mean of the four outputs is read in normal mode for every TRIM_I code, with TRIM_V at its searched code. Steps are counted in the direction of the whole range, so a smallest step below zero would be a code that moves backwards. The mean TRIM_I step is the constant step that spans the range, and each TRIM_I step is relative to the current before it.
+
+| corner | TRIM_V code | VREF on the pin (mV) | code 0 to 15 (mV) | mean step (mV) | largest step (mV) | smallest step (mV) | run |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 1040.9 | 97.34 | 6.489 | 6.703 | 6.42 | trims/tt |
+| slow_cold | 6 | 1039.9 | 97.29 | 6.486 | 6.719 | 6.41 | trims/slow_cold |
+| fast_hot | 8 | 1044.4 | 97.32 | 6.488 | 6.699 | 6.42 | trims/fast_hot |
+
+| corner | TRIM_I code | output current (uA) | code 0 (%) | code 15 (%) | mean step (%) | largest step (%) | smallest step (%) | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 19.98 | -11.96 | 13.61 | 1.714 | 1.935 | 1.483 | trims/tt |
+| slow_cold | 13 | 19.84 | -19.43 | 3.886 | 1.709 | 1.926 | 1.475 | trims/slow_cold |
+| fast_hot | 1 | 19.88 | -1.466 | 27.25 | 1.72 | 1.943 | 1.488 | trims/fast_hot |
+
 ## Crossings
 
 The crossings of the specification's ranges of process, supply and temperature that the three corners of the sign-off leave out, run once with nominal devices. Passive devices follow the transistors, except in the four corners that pair skewed transistors with the other extreme of rppd, cap_cmim and npn13G2. Each value is judged against the limit of the matching locked row, and a failed run is numbered and given with its reason below the table.
