@@ -30,7 +30,7 @@ The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd a
 
 ## Results
 
-The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-25, which took 661 s on 8 cores (11 minutes, with the layout, the tests and the two drawn-block configurations). bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
+The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-25, which took 993 s on 8 cores (17 minutes, with the layout, the tests, the kit-rule script and the two drawn-block configurations). That run ends in SIGNOFF PASS for signoff/bias.toml, with all 29 rows met and the three planted faults caught. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the model's. bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day and the same circuit. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
 
 At typical (tt: 3.3 V, 27 C), after both trims, extracted core:
 
@@ -45,16 +45,19 @@ At typical (tt: 3.3 V, 27 C), after both trims, extracted core:
 | phase margin, Brokaw loop | 70.8 deg (3.97 MHz) | loops |
 | phase margin, Brokaw loop with VREF on the loaded pad | 71.2 deg (3.96 MHz) | loops |
 | phase margin, common-mode loop | 83.2 deg (16.8 kHz) | loops |
-| overshoot of the collector mean after a 1 mV step | 0.0003 % | loops |
+| overshoot of the collector mean after a 1 mV step | 0.0001 % | loops |
 | phase margin, converter loop | 72.2 deg (674 kHz) | loops |
 | Brokaw over common-mode unity-gain frequency | 235 | loops |
+| real-number model against the transistors, output current at -40, 27 and 125 C | 0.044 % | model |
+| output drift over -40 to 125 C against 27 C, model at the searched codes | 0.38 % | model |
+| VREF TC, box method, model at the searched codes | 9.1 ppm/C | model |
 
 Worst value of each row at each corner, extracted core and schematics:
 
 | row | limit | tt | slow_cold | fast_hot | tt, schematic | slow_cold, schematic | fast_hot, schematic |
 |---|---|---|---|---|---|---|---|
 | output error, whole circuit (%) | 5 | 0.11 | 1.05 | 0.57 | 0.11 | 1.05 | 0.57 |
-| VREF TC, 20 samples (ppm/C) | 60 | 15.3 | 13.8 | 15.8 | 13.2 | 14.2 | 16.4 |
+| VREF TC, 20 samples (ppm/C) | 60 | 15.3 | 13.8 | 15.8 | 14.7 | 14.2 | 16.4 |
 | PSR at 100 Hz (dB) | -60 | -97.0 | -90.4 | -82.8 | -97.0 | -90.4 | -82.8 |
 | output error over temperature, 20 samples (%) | 5 | 1.38 | 1.65 | 1.72 | 1.62 | 1.76 | 1.84 |
 | test pad against each output, 20 samples (%) | 2 | 0.68 | 0.73 | 0.61 | 0.73 | 0.80 | 0.71 |
@@ -67,12 +70,21 @@ Worst value of each row at each corner, extracted core and schematics:
 | largest VCE at power-up, 10 samples (V) | 1.5 | 0.71 | 0.80 | 0.57 | 0.70 | 0.79 | 0.57 |
 | largest VCE on supply steps and mode changes (V) | 1.5 | 0.75 | 0.85 | 0.61 | 0.75 | 0.85 | 0.61 |
 | largest base-collector forward voltage at power-up, 10 samples (V), printed | - | 0.22 | 0.18 | 0.27 | 0.20 | 0.17 | 0.25 |
-| largest base-collector forward voltage on supply steps and mode changes (V), printed | - | 0.087 | 0.085 | 0.107 | 0.089 | 0.085 | 0.109 |
+| largest base-collector forward voltage on supply steps and mode changes (V), printed | - | 0.087 | 0.085 | 0.107 | 0.088 | 0.085 | 0.109 |
 | collector mean off vb, -40 to 125 C, 20 samples (mV) | 60 | 33.4 | 32.8 | 33.7 | 29.3 | 28.6 | 29.9 |
+| model against the transistors, output current (%) | 1 | 0.044 | 0.027 | 0.082 | | | |
+| model output drift over temperature (%) | 1.5 | 0.38 | 0.49 | 0.58 | | | |
+| output error, ATEST open in normal mode (%) | 5 | 0.11 | 1.05 | 0.57 | 0.11 | 1.05 | 0.57 |
+| supply current, ATEST open (uA) | 80 | 58.8 | 45.8 | 78.6 | 58.8 | 45.7 | 78.6 |
+| settling after a 10 us ramp, ATEST open (us) | 50 | 9.8 | 20.0 | 6.4 | 9.8 | 19.9 | 6.4 |
+| largest VCE at power-up, ATEST open (V) | 1.5 | 0.67 | 0.76 | 0.54 | 0.67 | 0.76 | 0.54 |
 | largest distance between centroids over the unit pitch, matched groups (drawn) | 0.1 | 0 | | | | | |
 | units off their group's orientation, groups without dummies (drawn) | 0 | 0, 0 | | | | | |
+| LU.b violations, wide-metal spacing violations (drawn, scripts/rules.tcl) | 0 | 0, 0 | | | | | |
 
-The supply-current row applies at typical only (58.8 uA on both). The matching rows read the drawn GDS and have no corners. Every sample of the run gave every figure. The base-collector forward voltage of every npn13G2 is printed beside VCE and is no row of the specification. The model row has no figure, because the real-number model is not built yet, and signoff/pending lists it with the other open parts (the model's fault, the datasheet and the kit-rule script). The run ends in SIGNOFF OPEN.
+The supply-current row applies at typical only. The matching and rules rows read the drawn GDS and have no corners. The model rows come from the command bench model, which fits the real-number model at each corner and runs no schematic column. The rows with ATEST open run with nominal devices and nothing on the pad in normal mode. Every sample of the run gave every figure. The base-collector forward voltage of every npn13G2 is printed beside VCE and is no row of the specification.
+
+The three planted faults are caught: a sink unit wired to the wrong output fails func_typical (50.1 %), every R2 unit drawn one pitch off the common centre fails matching_centroid (1.32 pitches), and the PTAT leg's gate wired to vdd fails model_drift (1.86 to 1.99 %), while the model still agrees with the faulty transistors, because TRIM_I hides the missing current at 27 C.
 
 The trim codes that the 27 C search picks over the 20 samples of the tc and iout rows:
 
@@ -98,33 +110,33 @@ The whole circuit at typical, with both trims searched at 27 C, printing VREF an
 
     make main
 
-The tests of the project's measurement scripts:
+The tests of the project's measurement scripts and the self-checking testbench of the real-number model (Icarus Verilog):
 
     make test
 
-`make layout` draws the core, which the sign-off needs. `make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, and `make signoff` runs the sign-off. CI runs neither records target, and their configurations are kept in records/, because CI runs every configuration in signoff/.
+`make layout` draws the core, which the sign-off needs, and `make rules` measures LU.b and the spacing beside wide metal on it. `make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, `make figures` runs the characteristics of that file (output compliance, line regulation, noise and the trim transfer), and `make signoff` runs the sign-off. `make plots` draws the datasheet's curves with gnuplot, and `make target` recomputes the zero-TC VREF target of ip/bias_target.sp from the tc testbench. CI runs none of records, crossings, figures, plots and target, and the configurations of the records are kept in records/, because CI runs every configuration in signoff/.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT (ihp-sg13g2 0.3.0), Magic for the layout and its reading, KLayout for the pictures, tclsh 8.6, make, and `signoff`, the sign-off command. `signoff run signoff/bias.toml` runs every testbench at the specification's corners and judges each figure against the locked rows of signoff/bias.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its best figure and reason.
+The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT (ihp-sg13g2 0.3.0), Magic for the layout and its reading, KLayout for the layout pictures, Icarus Verilog for the model, gnuplot for the curves, tclsh 8.6, make, and `signoff`, the sign-off command. .ci/run installs tclsh, make, Icarus Verilog and gnuplot-nox from Debian when they are missing. `signoff run signoff/bias.toml` runs every testbench at the specification's corners and judges each figure against the locked rows of signoff/bias.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its best figure and reason.
 
 ## Pins
 
 | pin | kind | function |
 |---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V |
-| IOUT0..IOUT3 | analog sink | 20 uA each after trim, 0.5 V to VDD |
-| ATEST | analog pad | VREF (sensed through the isolator) or the copy current (forced voltage) |
+| IOUT0..IOUT3 | analog sink | 20 uA each after trim, within 1 % of the 0.5 V current from 0.5 V to 1.25 V at every corner, and within 4.4 % up to VDD |
+| ATEST | analog pad | VREF (sensed through the isolator) or the copy current (forced voltage); may be left open |
 | TEST_EN | digital in | 1 selects test mode |
 | TEST_SEL | digital in | in test mode, 0 routes VREF and 1 routes the copy |
 | TRIM_V[3:0] | digital in | Brokaw ratio trim, set at 27 C |
 | TRIM_I[3:0] | digital in | converter resistor trim, set at 27 C after TRIM_V |
 
-The digital pins are static levels from the chip's 3.3 V domain. In normal mode ATEST is isolated and the copy carries no current.
+The digital pins are static levels from the chip's 3.3 V domain. In normal mode both test paths are open, tmux holds ATEST to VSS through 100 kohm, and the copy carries no current.
 
 ## Trim
 
-The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm, 50 pF voltmeter and picks the TRIM_V code closest to the zero-TC target of ip/bias_target.sp (1.042 V at the pin). It then sets TEST_SEL = 1, forces ATEST to 0.5 V and picks the TRIM_I code whose copy current is closest to 20 uA. Every testbench makes the same search on the same pin, over all 16 codes.
+The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm, 50 pF voltmeter and picks the TRIM_V code closest to the zero-TC target of ip/bias_target.sp (1.0417 V at the pin). It then sets TEST_SEL = 1, forces ATEST to 0.5 V and picks the TRIM_I code whose copy current is closest to 20 uA. Every testbench makes the same search on the same pin, over all 16 codes.
 
 ## Layout of the repository
 
@@ -132,12 +144,13 @@ The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm,
 |---|---|
 | ip/ | one block a file, and bias_top, which only wires them |
 | benches/ | ngspice testbenches, one for each group of locked rows, and their shared fixture |
-| scripts/ | Tcl measurements (box TC, loop gain, settling) and the records run |
+| scripts/ | Tcl measurements (box TC, loop gain, settling, noise, matching, kit rules), the model bench, the records run and the plots |
+| model/ | the real-number SystemVerilog model, its self-checking testbench and the harness of the model bench |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | records/ | the configurations of the records outside CI, with their own corners and sampled rows |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
 | layout/ | layout/core.tcl, which draws bgr_core and amp_main, and the renderer of their pictures |
-| doc/ | design review, design notes, records and the layout pictures |
+| doc/ | datasheet, design review, design notes, records, the curves and the layout pictures |
 
 ## Deviations from the plan
 
@@ -146,6 +159,8 @@ The common-mode loop is opened at the cmfb_amp input gate instead of at pg. The 
 bgr_core and startup share a port that the plan does not have (tie). While startup kicks vb and for about a microsecond after, two NMOS switches in bgr_core tie both collectors to vb, so neither npn13G2 can saturate before MPA and MPB carry current, and amp_main parks its output stage at balance. The tie is released over about 200 ns.
 
 A 1 Mohm rppd runs from the collector mean to vb. npn13G2 self-heating gives the collector common mode a negative conductance at 125 C, because the dense Q1 heats more than Q2 as the collectors rise, and without the load the opened common-mode loop had a right-half-plane pole near 0.3 Hz at fast_hot. The pg preset is 0.76 of the core branch current, the cmfb_amp steering stage can add up to 0.75, and cmfb_amp limits the swing of its first-stage output to one threshold either side of its mirror node.
+
+tmux holds ATEST to VSS through 100 kohm and 1 pF in normal mode, so that the pad may be left unbonded, and the outputs hold 1 % only up to 1.25 V at slow_cold instead of up to VDD, because a cascode would need its own bias and about 0.2 V more headroom at 0.5 V.
 
 Q2 has 60 unit emitters against Q1's 4 (the plan has 32 against 4), and each resistor of the R1/R2 ratio is a whole number of 1 um by 5 um rppd units, to narrow the untrimmed spread of VREF. The 1 Mohm isolator of tmux is on the vref side of the VREF switch. doc/notes.md gives the failures behind each change.
 

@@ -107,9 +107,9 @@ A code range is usable when the mean +- 4 sigma of the chosen codes lies inside 
 
 ## Characteristics
 
-Characteristics of the trimmed circuit that no row of the specification covers, each from a testbench of its own, run once at each corner with nominal devices. Written by `tclsh scripts/records.tcl figures --jobs 2` on 2026-12-25, which runs:
+Characteristics of the trimmed circuit that no row of the specification covers, each from a testbench of its own, run once at each corner with nominal devices. Written by `tclsh scripts/records.tcl figures --jobs 3` on 2026-12-25, which runs:
 
-    signoff sim records/records.toml compliance line noise trims --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/records/figures
+    signoff sim records/records.toml compliance line noise trims --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/records/figures
 
 ### Output compliance
 
