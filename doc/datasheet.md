@@ -46,7 +46,7 @@ The digital pins are static levels from the chip's 3.3 V domain. Each output sin
 
 ## Operation
 
-At power-up, startup holds pg at VDD, kicks vb and ties both collectors to vb until MPA and MPB carry current, then releases pg at a preset from a replica of MPA. amp_main then holds the two collectors equal, and cmfb_amp moves pg until the mean of the collectors sits at VREF. The common-mode loop crosses at about 17 kHz, more than 200 times below the Brokaw loop, so the two loops do not interact. v2i_amp forces VREF across rI, whose current MP1 copies into iref together with a small PTAT current from pg, and the sinks mirror iref twice into each output.
+At power-up, startup holds pg at VDD, kicks vb and ties both collectors to vb until MPA and MPB carry current, then releases pg at a preset from a replica of MPA. amp_main then holds the two collectors equal, and cmfb_amp moves pg until the mean of the collectors sits at VREF. The common-mode loop crosses at about 17 kHz, more than 200 times below the Brokaw loop, so the two loops do not interact. v2i_amp forces VREF across rI, whose current MP1 copies into iref together with a small PTAT current from pg, and the sinks mirror iref into each output at a ratio of two.
 
 In normal mode (TEST_EN = 0) both test paths are open, ATEST is held to VSS through 100 kohm inside tmux, and the copy leg carries no current. The pad may be bonded to a tester or left open.
 
@@ -58,7 +58,7 @@ Both trims are set once, at 27 C, in this order:
 2. Set TEST_SEL = 1, force ATEST to 0.5 V, and pick the TRIM_I code whose forced current is closest to 20 uA.
 3. Set TEST_EN = 0.
 
-Each code is monotonic. A higher TRIM_V code raises VREF and a higher TRIM_I code raises the output current.
+Both trims are monotonic. A higher TRIM_V code raises VREF and a higher TRIM_I code raises the output current.
 
 ## Test mode
 
