@@ -73,8 +73,8 @@ xn21 atest gc copy vss sg13_hv_nmos w=10u l=0.5u ; 180 ohm at 20 uA
 * nA, and power-ups stalled in the solver. The hold takes atest to vss once the supply
 * passes a threshold, and the capacitor carries it below that, where the hold alone still
 * stalled. Both are on atest rather than vi, which follows vref.
-xp21 enb test_en vdd vdd sg13_hv_pmos w=0.5u l=4u ; weak, slow release of a forced pad's 40 ua
-xn22 enb test_en vss vss sg13_hv_nmos w=0.5u l=8u ; weak, slow release of a forced pad's 40 ua
+xp21 enb test_en vdd vdd sg13_hv_pmos w=0.5u l=4u ; weak, a logic-size inverter stopped the events run at tt
+xn22 enb test_en vss vss sg13_hv_nmos w=0.5u l=8u ; weak, as xp21
 xr2 atest hold vss rppd w=0.5u l=96u b=1 ; 100 kohm, under 40 ua if the pad is forced in normal mode
 xn23 hold enb vss vss sg13_hv_nmos w=2u l=0.5u ; on near threshold, so the resistor sets the hold
 xc3 atest vss cap_cmim w=26u l=26u ; 1 pf, small beside the tester's 50 pf

@@ -125,8 +125,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under PDK_ROOT (ihp-sg13g2 0.3.
 | pin | kind | function |
 |---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V |
-| IOUT0..IOUT3 | analog sink | 20 uA each after trim, within 1 % of the 0.5 V current from 0.5 V to 1.25 V at every corner, and within 4.4 % up to VDD |
-| ATEST | analog pad | VREF (sensed through the isolator) or the copy current (forced voltage); may be left open |
+| IOUT0..IOUT3 | analog sink | 20 uA each after trim, within 1 % of the 0.5 V current from 0.5 V to 1.2 V, and within 5.3 % up to VDD |
+| ATEST | analog pad | VREF (sensed through the isolator) or the copy current (forced voltage); in normal mode leave open or at VSS |
 | TEST_EN | digital in | 1 selects test mode |
 | TEST_SEL | digital in | in test mode, 0 routes VREF and 1 routes the copy |
 | TRIM_V[3:0] | digital in | Brokaw ratio trim, set at 27 C |
@@ -160,7 +160,7 @@ bgr_core and startup share a port that the plan does not have (tie). While start
 
 A 1 Mohm rppd runs from the collector mean to vb. npn13G2 self-heating gives the collector common mode a negative conductance at 125 C, because the dense Q1 heats more than Q2 as the collectors rise, and without the load the opened common-mode loop had a right-half-plane pole near 0.3 Hz at fast_hot. The pg preset is 0.76 of the core branch current, the cmfb_amp steering stage can add up to 0.75, and cmfb_amp limits the swing of its first-stage output to one threshold either side of its mirror node.
 
-tmux holds ATEST to VSS through 100 kohm and 1 pF in normal mode, so that the pad may be left unbonded, and the outputs hold 1 % only up to 1.25 V at slow_cold instead of up to VDD, because a cascode would need its own bias and about 0.2 V more headroom at 0.5 V.
+tmux holds ATEST to VSS through 100 kohm and 1 pF in normal mode, so that the pad may be left unbonded, and a voltage on the pad in normal mode draws 25 to 40 uA through the hold. The outputs hold 1 % only up to 1.2 V instead of up to VDD, because the sinks are single devices without a cascode.
 
 Q2 has 60 unit emitters against Q1's 4 (the plan has 32 against 4), and each resistor of the R1/R2 ratio is a whole number of 1 um by 5 um rppd units, to narrow the untrimmed spread of VREF. The 1 Mohm isolator of tmux is on the vref side of the VREF switch. doc/notes.md gives the failures behind each change.
 

@@ -35,8 +35,8 @@ The block runs from one supply of 2.7 to 3.6 V and uses sg13_hv MOS, npn13G2, rp
 | pin | kind | range | function |
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | supply and ground |
-| IOUT0..IOUT3 | analog sink | 0.5 V to VDD | 20 uA each after trim, within 1 % of the 0.5 V current from 0.5 V to 1.25 V at every corner |
-| ATEST | analog pad | 0 V to VDD | test mode: VREF through a 1 Mohm isolator, or the copy current into a forced voltage; held low inside in normal mode, so it may be left open |
+| IOUT0..IOUT3 | analog sink | 0.5 V to VDD | 20 uA each after trim, within 1 % of the 0.5 V current from 0.5 V to 1.2 V |
+| ATEST | analog pad | 0 V to VDD | test mode: VREF through a 1 Mohm isolator, or the copy current into a forced voltage; in normal mode leave open or at VSS |
 | TEST_EN | digital in | VDD CMOS | 1 selects test mode |
 | TEST_SEL | digital in | VDD CMOS | in test mode, 0 routes VREF and 1 routes the copy |
 | TRIM_V[3:0] | digital in | VDD CMOS | Brokaw ratio trim, set at 27 C |
@@ -48,7 +48,7 @@ The digital pins are static levels from the chip's 3.3 V domain. Each output sin
 
 At power-up, startup holds pg at VDD, kicks vb and ties both collectors to vb until MPA and MPB carry current, then releases pg at a preset from a replica of MPA. amp_main then holds the two collectors equal, and cmfb_amp moves pg until the mean of the collectors sits at VREF. The common-mode loop crosses at about 17 kHz, more than 200 times below the Brokaw loop, so the two loops do not interact. v2i_amp forces VREF across rI, whose current MP1 copies into iref together with a small PTAT current from pg, and the sinks mirror iref into each output at a ratio of two.
 
-In normal mode (TEST_EN = 0) both test paths are open, ATEST is held to VSS through 100 kohm inside tmux, and the copy leg carries no current. The pad may be bonded to a tester or left open.
+In normal mode (TEST_EN = 0) both test paths are open, ATEST is held to VSS through 100 kohm inside tmux, and the copy leg carries no current. The pad may be left open or tied to VSS. A voltage on it in normal mode draws its current through the hold, 25 to 40 uA at VDD.
 
 ## Trim procedure
 
@@ -78,6 +78,7 @@ The source column says what was simulated. Extracted means bgr_core and amp_main
 
 - CI: `signoff run signoff/bias.toml` within `bash .ci/run` on a clean clone, 2026-12-25, on the circuit described here.
 - figures: `tclsh scripts/records.tcl figures` on 2026-12-25 (`make figures`), nominal devices, section Characteristics of doc/records.md.
+- design review: ngspice sweeps of the sinks block alone with an ideal reference current, run for the review of the open-pad hold and the output range (doc/design_review.rst), not kept in the project.
 
 | parameter | conditions | min | typ | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -98,6 +99,8 @@ The source column says what was simulated. Extracted means bgr_core and amp_main
 | output line regulation | VDD 2.7 to 3.6 V, worst output, nominal devices | 0.0053 | 0.0076 | 0.0213 | %/V | extracted | figures |
 | output compliance, within 1 % | pin voltage from 0.5 V up to | 1.25 | 1.37 | 1.61 | V | extracted | figures |
 | output change from 0.5 V to VDD | nominal devices | 2.20 | 3.39 | 4.40 | % | extracted | figures |
+| output compliance, within 1 %, other processes at -40 C | sinks alone, ff, fs, tt, sf | 1.216 | | 1.242 | V | schematic | design review |
+| output change from 0.5 V to 3.6 V at -40 C | sinks alone, ff, tt, ss | 5.16 | | 5.30 | % | schematic | design review |
 | copy current against each output | same terminal voltage, 20 samples a corner | 0.12 | 0.42 | 0.73 | % | extracted | CI, row pad |
 | supply current | normal mode, outputs excluded, nominal devices | 45.8 | 58.8 | 78.6 | uA | extracted | CI, rows idd and idd_atest_open |
 | settling after power-up | VREF and outputs within 1 %, from the end of a 10 us ramp, 10 samples a corner | 6.3 | 9.9 | 20.6 | us | extracted | CI, row settle |
@@ -168,7 +171,7 @@ bgr_core and amp_main are drawn by layout/core.tcl. Both pass the kit's DRC deck
 
 ## Not yet characterised
 
-- The outputs do not hold 1 % from 0.5 V to VDD. The pin range within 1 % is 0.5 V to 1.25 V.
+- The outputs do not hold 1 % from 0.5 V to VDD. The pin range within 1 % is 0.5 V to 1.2 V, set by the process corners at -40 C that only the design review swept. Up to 3.6 V at -40 C an output rises by up to 5.3 %, which a cascode of five small devices and about 2 uA of bias would reduce to about 1.4 %.
 - TRIM_I leaves too little range for 4 sigma of the mismatch at fast_hot and slow_cold (doc/records.md, Mismatch samples).
 - A 10 ms supply ramp stops the simulator at tt and slow_cold, and two of the 50 crossing runs stop (doc/records.md).
 - The remaining blocks (cmfb_amp, startup, bias, v2i_amp, v2i, sinks, tmux) are not drawn, so their figures carry only estimated wire loads.

@@ -121,7 +121,7 @@ The first fit gave a TRIM_V step of 4.6 mV against the 6.5 mV that the sweeps sh
 
 ## Output compliance
 
-With both trims searched at 27 C, each output swept from 0.5 V to VDD at the corner's temperature moves by up to 3.4 % at tt, 2.2 % at slow_cold and 4.4 % at fast_hot from its 0.5 V current, and all four stay within 1 % only up to 1.37 V, 1.25 V and 1.61 V (`tclsh scripts/records.tcl figures`, nominal devices, extracted core). The single 9 um sink has too little output resistance for 1 % over 3 V. A cascode would need its own bias line and about 0.2 V more headroom at the 0.5 V terminal, so the sinks were kept, and the datasheet gives 0.5 V to 1.25 V as the range within 1 % and the deviation up to VDD.
+With both trims searched at 27 C, each output swept from 0.5 V to VDD at the corner's temperature moves by up to 3.4 % at tt, 2.2 % at slow_cold and 4.4 % at fast_hot from its 0.5 V current, and all four stay within 1 % only up to 1.37 V, 1.25 V and 1.61 V (`tclsh scripts/records.tcl figures`, nominal devices, extracted core). The single 9 um sink has too little output resistance for 1 % over 3 V. A cascode fits at 0.5 V (the design review's sweep at slow_cold leaves 0.34 V on the sink and 0.16 V on a 72 um by 1 um cascode) but needs a bias line of its own between 1.1 and 1.3 V and a matching cascode on the copy leg. The sinks were kept as they are, and the datasheet gives 0.5 V to 1.2 V as the range within 1 % (other processes at -40 C reach 1 % from 1.216 V) and the deviation up to VDD.
 
 ## Unbonded test pad
 
