@@ -39,21 +39,10 @@ proc matching::make_scratch {} {
     fail "matching.tcl: no free scratch folder under $temporary"
 }
 
-# a GDS stream starts with a HEADER record: length 6, type 0, data type 2
 proc matching::check_gds {path} {
-    if {![file exists $path]} {
-        fail "$path: no such file"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path: not a readable file"
-    }
-    if {[catch {open $path rb} channel]} {
-        fail "$path: cannot open"
-    }
-    set start [read $channel 4]
-    close $channel
-    if {$start ne "\x00\x06\x00\x02"} {
-        fail "$path: not a GDS stream, no HEADER record at its start"
+    set problem [measure::gds_problem $path]
+    if {$problem ne ""} {
+        fail $problem
     }
 }
 

@@ -23,6 +23,23 @@ proc measure::path {name} {
     return $name
 }
 
+# why a GDS stream cannot be read, or "" when it starts with a HEADER record
+# (length 6, type 0, data type 2)
+proc measure::gds_problem {path} {
+    if {![file exists $path]} {
+        return "$path: no such file"
+    }
+    if {![file isfile $path] || ![file readable $path] || [catch {open $path rb} channel]} {
+        return "$path: not a readable file"
+    }
+    set start [read $channel 4]
+    close $channel
+    if {$start ne "\x00\x06\x00\x02"} {
+        return "$path: not a GDS stream, no HEADER record at its start"
+    }
+    return ""
+}
+
 proc measure::is_number {token} {
     variable number_pattern
     return [regexp $number_pattern $token]

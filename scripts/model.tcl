@@ -287,54 +287,47 @@ append text "vdd vdd 0 {vdd}\n"
 foreach part {mode fixture dut} {
     append text ".include [file join $root benches $part.sp]\n"
 }
-append text {
+
+# one trim search at 27 C on the last 16 points of a sweep that starts at -40 C
+proc search {sweep error trim code} {
+    return "dc $sweep 0 15 1 temp -40 27 16.75
+let err = $error
+let offstate = abs(v(xdut.cm) - v(xdut.vref))
+let best = 1e9
+let k = 64
+while k < 80
+  if offstate\[k\] > 0.1
+    echo \"model: collector mean off vref during the $trim search\"
+  end
+  if err\[k\] < best
+    let best = err\[k\]
+    let $code = k - 64
+  end
+  let k = k + 1
+end
+"
+}
+
+append text "
 .control
 let best = 1e9
+let k = 0
 let vcode = -1
 let icode = -1
-let k = 0
 
 * vref search at 27 C, read on the pin
 * Both searches reach 27 C from -40 C in four steps, each step sweeping the
 * codes, because a fresh operating point at 27 C fails on some circuits at slow_cold.
-dc vtvcode 0 15 1 temp -40 27 16.75
-let err = abs(v(pad) - v(vtarget))
-let offstate = abs(v(xdut.cm) - v(xdut.vref))
-let k = 64
-while k < 80
-  if offstate[k] > 0.1
-    echo "model: collector mean off vref during the trim_v search"
-  end
-  if err[k] < best
-    let best = err[k]
-    let vcode = k - 64
-  end
-  let k = k + 1
-end
-alterparam tvcode = $&vcode
+[search vtvcode {abs(v(pad) - v(vtarget))} trim_v vcode]alterparam tvcode = \$&vcode
 
 * current search on the copy, pin forced to 0.5 V
 alterparam tsel = 1
 alterparam rforce = 1
 reset
-dc vticode 0 15 1 temp -40 27 16.75
-let err = abs(-i(vforce) - v(itarget))
-let offstate = abs(v(xdut.cm) - v(xdut.vref))
-let best = 1e9
-let k = 64
-while k < 80
-  if offstate[k] > 0.1
-    echo "model: collector mean off vref during the trim_i search"
-  end
-  if err[k] < best
-    let best = err[k]
-    let icode = k - 64
-  end
-  let k = k + 1
-end
-alterparam ticode = $&icode
+[search vticode {abs(-i(vforce) - v(itarget))} trim_i icode]alterparam ticode = \$&icode
 
-* normal mode from -40 C up
+"
+append text {* normal mode from -40 C up
 alterparam ten = 0
 alterparam tsel = 0
 alterparam vforce = 0

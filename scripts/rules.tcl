@@ -77,21 +77,14 @@ proc rules::read_gds {path} {
     variable record_kinds
     variable slant_step
     variable step_units
-    if {![file exists $path]} {
-        fail "$path: no such file"
+    set problem [measure::gds_problem $path]
+    if {$problem ne ""} {
+        fail $problem
     }
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$path: not a readable file"
-    }
-    if {[catch {open $path rb} channel]} {
-        fail "$path: cannot open"
-    }
+    set channel [open $path rb]
     set data [read $channel]
     close $channel
     set size [string length $data]
-    if {[string range $data 0 3] ne "\x00\x06\x00\x02"} {
-        fail "$path: not a GDS stream, no HEADER record at its start"
-    }
     set wanted {}
     dict for {name key} $layers {
         dict set wanted $key $name

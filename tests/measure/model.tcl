@@ -1,6 +1,20 @@
 # fitting steps of scripts/model.tcl, called directly
 source [file join $root scripts modelfit.tcl]
-set model_cases [file join $root tests cases model]
+
+# small wrdata tables, written to the scratch folder
+set model_cases [file join $scratch model]
+file mkdir $model_cases
+foreach {name text} {
+    reference " -4.0000000000e+01  1.0462368067e+00  1.9426583778e+00  1.0489395670e+00 \n 2.7000000000e+01  1.0488585918e+00  1.8173062007e+00  1.0517801236e+00 \n 1.2500000000e+02  1.0497897578e+00  1.6311980330e+00  1.0529146478e+00 \n"
+    short_row " -4.0000000000e+01  1.0462368067e+00  1.9426583778e+00  1.0489395670e+00 \n 2.7000000000e+01  1.0488585918e+00  1.8173062007e+00 \n"
+    not_a_number " -4.0000000000e+01  1.0462368067e+00  nan  1.0489395670e+00 \n"
+    garbled "Error: no such vector out0\n"
+    empty ""
+} {
+    set channel [open [file join $model_cases $name.dat] w]
+    puts -nonewline $channel [subst -nocommands -novariables $text]
+    close $channel
+}
 
 proc model_close {name got expected tolerance} {
     outcome $name [expr {[string is double -strict $got] && abs($got - $expected) <= $tolerance}] \

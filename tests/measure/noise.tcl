@@ -1,5 +1,15 @@
-# noise.tcl on rawfiles from tests/cases/noise
-set noise_cases [file join $root tests cases noise]
+# noise.tcl on rawfiles that tests/cases/noise/make_cases.tcl writes into the scratch folder
+# Rawfiles are not committed. The synthetic ones are typed out here, and the divider's
+# comes from ngspice itself, so a change of ngspice's format shows up as a failure.
+set noise_cases [file join $scratch noise]
+file mkdir $noise_cases [file join $scratch noise_run]
+set noise_generator [file join $root tests cases noise make_cases.tcl]
+if {[catch {exec [info nameofexecutable] $noise_generator $noise_cases} message]} {
+    outcome "noise cases written" 0 $message
+}
+if {[catch {exec [info nameofexecutable] $noise_generator -ngspice [file join $scratch noise_run] $noise_cases} message]} {
+    outcome "noise divider run by ngspice" 0 $message
+}
 
 # 4kT of 500 ohm at 27 C, with ngspice's Boltzmann constant
 set divider [expr {4 * 1.38064852e-23 * 300.15 * 500}]
@@ -52,20 +62,3 @@ refuse "noise complex values" noise.tcl [list $noise_cases/complex.raw]
 refuse "noise wrdata table" noise.tcl [list $cases/ngspice_tc.txt]
 refuse "noise no argument" noise.tcl {}
 refuse "noise two arguments" noise.tcl [list $noise_cases/white.raw $noise_cases/white.raw]
-
-# committed cases match their generator
-file mkdir $scratch/noise
-exec [info nameofexecutable] $noise_cases/make_cases.tcl $scratch/noise
-foreach generated [lsort [glob -directory $scratch/noise *.raw]] {
-    set name [file tail $generated]
-    set same 0
-    if {[file exists $noise_cases/$name]} {
-        set channel [open $generated]
-        set fresh [read $channel]
-        close $channel
-        set channel [open $noise_cases/$name]
-        set same [expr {[read $channel] eq $fresh}]
-        close $channel
-    }
-    outcome "case noise/$name is current" $same "differs from make_cases.tcl output"
-}

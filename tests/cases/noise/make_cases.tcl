@@ -1,4 +1,4 @@
-# usage: tclsh make_cases.tcl [OUTDIR]  or  tclsh make_cases.tcl -ngspice RUNDIR [OUTDIR]
+# usage: tclsh make_cases.tcl OUTDIR  or  tclsh make_cases.tcl -ngspice RUNDIR OUTDIR
 set here [file dirname [file normalize [info script]]]
 
 proc grid {low high per_decade} {
@@ -129,7 +129,15 @@ proc make_ngspice {run_directory directory} {
 }
 
 if {[lindex $argv 0] eq "-ngspice"} {
-    make_ngspice [file normalize [lindex $argv 1]] [expr {[llength $argv] > 2 ? [lindex $argv 2] : $here}]
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh make_cases.tcl -ngspice RUNDIR OUTDIR"
+        exit 1
+    }
+    make_ngspice [file normalize [lindex $argv 1]] [lindex $argv 2]
 } else {
-    make_synthetic [expr {[llength $argv] > 0 ? [lindex $argv 0] : $here}]
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh make_cases.tcl OUTDIR"
+        exit 1
+    }
+    make_synthetic [lindex $argv 0]
 }

@@ -95,7 +95,7 @@ The trim codes that the 27 C search picks over the 20 samples of the tc and iout
 
 TRIM_I cannot keep every corner's nominal code between 4 and 11 with a step under 2 %. rppd, the converter's MOS and VREF spread the untrimmed output current by about 22 % between fast_hot and slow_cold, against the 28 % that 15 steps of under 2 % span. The range is centred instead, with the ideal code near 1.4 at fast_hot and 13.6 at slow_cold, and the mismatch samples pick codes 1 to 14. doc/notes.md gives the figures.
 
-doc/records.md holds the longer runs outside CI. With 50 mismatch samples a corner under the project's own seed, every sample of tc, iout, pad and startup gives every figure, and TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, and two of the 50 crossing runs stop (psr at ff with wcs passives, -40 C and 2.7 V, and events at ff, -40 C and 3.6 V). Every crossing that ran meets its row. signoff/pending lists each of these.
+doc/records.md holds the longer runs outside CI. Its sections other than Characteristics were run before tmux held ATEST in normal mode and before `make target` moved the trim target from 1.0419 to 1.04167 V, and have not been run again. The characteristics were run on the final circuit. With 50 mismatch samples a corner under the project's own seed, every sample of tc, iout, pad and startup gives every figure, and TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, and two of the 50 crossing runs stop (psr at ff with wcs passives, -40 C and 2.7 V, and events at ff, -40 C and 3.6 V). Every crossing that ran meets its row. signoff/pending lists each of these.
 
 signoff/bgr_core.toml and signoff/amp_main.toml sign off each drawn block on its own. Both blocks pass DRC with the kit's deck and match LVS, and their extraction runs, but signoff cannot simulate the kit's analog pad (sg13g2_IOPadAnalog) in a configuration of kind analog: it simulates every kit cell from its layout, and the pad fails LVS on its own, because its vss and iovss both tap the substrate. Both configurations end in SIGNOFF OPEN, with the pad's items and their rows (psr, pm_brokaw) listed in signoff/pending under reasons that start with 'tool:'. The same rows on the same extracted blocks run in signoff/bias.toml above.
 

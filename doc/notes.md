@@ -135,7 +135,7 @@ Each partial cure moved the stop at tt, where the unchanged circuit ran through.
 | current from a pad forced to VDD in normal mode | 33 uA | 25 uA | 40 uA |
 | leakage in test mode, 1.04 V across the path | 41 fA | 1.1 fA | 72 pA |
 
-With a logic-size inverter, the events testbench at tt stopped at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a timestep too small in a Q1 unit. The inverter is now weak (0.5 um by 4 um and by 8 um), so the hold lets go of a forced pad over tens of nanoseconds, and every edge runs through at all three corners (`signoff sim signoff/bias.toml events --corner tt,slow_cold,fast_hot`, 0.75, 0.85 and 0.61 V of VCE). A still weaker inverter (10 um and 20 um) stopped the same run at 160 us instead, on the edge with ATEST at 0 V, where the hold carries no current. This is the stop described under "Simulator options after the tie", moved off the sign-off runs rather than cured.
+With a logic-size inverter, the events testbench at tt stopped at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a timestep too small in a Q1 unit. The inverter is now weak (0.5 um by 4 um and by 8 um), so the hold lets go of a forced pad more slowly (its current falls below 1 uA 9 to 10 ns after the edge, in the design review's runs), and every edge runs through at all three corners (`signoff sim signoff/bias.toml events --corner tt,slow_cold,fast_hot`, 0.75, 0.85 and 0.61 V of VCE). A still weaker inverter (10 um and 20 um) stopped the same run at 160 us instead, on the edge with ATEST at 0 V, where the hold carries no current. This is the stop described under "Simulator options after the tie", moved off the sign-off runs rather than cured.
 
 The fixture's atest_open parameter takes the tester off the pad in normal mode, and project rows run func, idd and startup that way at every corner with nominal devices. The trim searches of func keep the tester on the pad. With the pad open, `signoff sim signoff/bias.toml func idd startup --corner CORNER` gives:
 
@@ -147,3 +147,7 @@ The fixture's atest_open parameter takes the tester off the pad in normal mode, 
 | largest VCE, startup | 0.67 V | 0.76 V | 0.54 V |
 
 func and idd give the same figures with the pad held, and so does startup at tt. The pad testbench at tt (0.68 %, 20 samples) and the loops testbench at tt give the figures of the last sign-off run, except the overshoot of the collector mean after its 1 mV step, 0.0001 % against 0.0003 %.
+
+## Model trim search at slow_cold
+
+On a copy of the design with rI half a TRIM_I step longer, the model bench at slow_cold stopped with "Transient op started" in its whole-circuit run: after the TRIM_V search, the TRIM_I search began with a fresh operating point at 27 C, which failed through gmin and source stepping. This is the fresh-operating-point failure between 20 and 35 C at slow_cold that the temperature sweeps already avoid. Each search is now one nested sweep, the 16 codes at each of -40, -23.25, -6.5, 10.25 and 27 C, so that 27 C is reached by continuation from -40 C, and the codes are read from its last 16 points. The same copy then runs at all three corners, and the design gives the codes of the func testbench at every corner.
