@@ -40,22 +40,24 @@ crossings: layout
 figures: layout
 	tclsh scripts/records.tcl figures
 
-# the drawn core, written to build/gds
+# the drawn core and ATEST's pad, written to build/gds
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	mkdir -p build/gds
-	rm -f build/gds/amp_main.gds build/gds/bgr_core.gds
+	rm -f build/gds/amp_main.gds build/gds/bgr_core.gds build/gds/atest_pad.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >build/gds/core.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pad.tcl </dev/null >build/gds/pad.log 2>&1
 	test -s build/gds/amp_main.gds
 	test -s build/gds/bgr_core.gds
+	test -s build/gds/atest_pad.gds
 
 pictures: layout
 	klayout -zz -rd gds=build/gds/amp_main.gds -rd cell=amp_main -rd png=doc/amp_main.png -r layout/render.py
 	klayout -zz -rd gds=build/gds/bgr_core.gds -rd cell=bgr_core -rd png=doc/bgr_core.png -r layout/render.py
 
 # drawn again only when missing or older than their script
-build/gds/bgr_core.gds build/gds/amp_main.gds: layout/core.tcl
+build/gds/bgr_core.gds build/gds/amp_main.gds build/gds/atest_pad.gds: layout/core.tcl layout/pad.tcl
 	$(MAKE) layout
 
 # the kit's LU.b and wide-metal spacing rules, measured on the drawn core

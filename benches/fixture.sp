@@ -44,10 +44,12 @@ cl3 iout3 0 2p
 * pad in the field. The switch follows the ten parameter, so a bench that changes mode
 * within one transient (events) keeps the tester on the pad.
 * the pad's resistors take their body from sub!, which the pad library leaves open
+* (extracted from the layout, they take it from vss)
 .global sub!
 vsub sub! 0 0
 .param atest_open=0
-xpad 0 vdd 0 vdd pad atest sg13g2_IOPadAnalog
+.include atest_pad.sp
+xpad 0 vdd vdd pad atest atest_pad
 rprobe pad tester {1 + 1e15*atest_open*(1 - ten)}
 rtester tester 0 1g
 ctester tester 0 50p

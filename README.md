@@ -97,7 +97,7 @@ TRIM_I cannot keep every corner's nominal code between 4 and 11 with a step unde
 
 doc/records.md holds the longer runs outside CI. Its sections other than Characteristics were run before tmux held ATEST in normal mode and before `make target` moved the trim target from 1.0419 to 1.04167 V, and have not been run again. The characteristics were run on the final circuit. With 50 mismatch samples a corner under the project's own seed, every sample of tc, iout, pad and startup gives every figure, and TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, and two of the 50 crossing runs stop (psr at ff with wcs passives, -40 C and 2.7 V, and events at ff, -40 C and 3.6 V). Every crossing that ran meets its row. signoff/pending lists each of these.
 
-signoff/bgr_core.toml and signoff/amp_main.toml sign off each drawn block on its own. Both blocks pass DRC with the kit's deck and match LVS, and their extraction runs, but signoff cannot simulate the kit's analog pad (sg13g2_IOPadAnalog) in a configuration of kind analog: it simulates every kit cell from its layout, and the pad fails LVS on its own, because its vss and iovss both tap the substrate. Both configurations end in SIGNOFF OPEN, with the pad's items and their rows (psr, pm_brokaw) listed in signoff/pending under reasons that start with 'tool:'. The same rows on the same extracted blocks run in signoff/bias.toml above.
+signoff/bgr_core.toml and signoff/amp_main.toml sign off each drawn block on its own, with DRC in the kit's deck, LVS, extraction and the locked row at the three corners on the whole circuit with that one block extracted. Both end in SIGNOFF PASS in `signoff run` of each on 2026-12-25: PSR at most -82.8 dB (fast_hot) with bgr_core extracted, and a Brokaw phase margin of at least 69.2 degrees (fast_hot) with amp_main extracted. A configuration of kind analog simulates every kit cell from a layout, and the kit's analog pad fails LVS on its own, because its vss and iovss both tap the substrate. The testbenches therefore load ATEST with atest_pad (benches/atest_pad.sp), the kit's pad with its two grounds on one port as this chip connects them, drawn by layout/pad.tcl around the kit's own layout.
 
 | block | area (um2) | wiring (fF) | DRC | LVS |
 |---|---|---|---|---|

@@ -176,4 +176,3 @@ bgr_core and amp_main are drawn by layout/core.tcl. Both pass the kit's DRC deck
 - A 10 ms supply ramp stops the simulator at tt and slow_cold, and two of the 50 crossing runs stop (doc/records.md, runs made before tmux held ATEST in normal mode). Neither records run was repeated on the final circuit.
 - The remaining blocks (cmfb_amp, startup, bias, v2i_amp, v2i, sinks, tmux) are not drawn, so their figures carry only estimated wire loads.
 - Noise, line regulation, compliance and the trim transfer were run with nominal devices only, and the model was fitted and compared with nominal devices only.
-- signoff/bgr_core.toml and signoff/amp_main.toml do not reach SIGNOFF PASS, because signoff cannot simulate the kit's analog pad in a configuration of kind analog (signoff/pending).

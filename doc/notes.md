@@ -151,3 +151,7 @@ func and idd give the same figures with the pad held, and so does startup at tt.
 ## Model trim search at slow_cold
 
 On a copy of the design with rI half a TRIM_I step longer, the model bench at slow_cold stopped with "Transient op started" in its whole-circuit run: after the TRIM_V search, the TRIM_I search began with a fresh operating point at 27 C, which failed through gmin and source stepping. This is the fresh-operating-point failure between 20 and 35 C at slow_cold that the temperature sweeps already avoid. Each search is now one nested sweep, the 16 codes at each of -40, -23.25, -6.5, 10.25 and 27 C, so that 27 C is reached by continuation from -40 C, and the codes are read from its last 16 points. The same copy then runs at all three corners, and the design gives the codes of the func testbench at every corner.
+
+## Kit pad in the drawn-block configurations
+
+signoff/bgr_core.toml and signoff/amp_main.toml stayed open on the kit's analog pad. A configuration of kind analog simulates every kit cell from a layout, and the pad's own layout failed LVS against the kit's schematic, because its vss and iovss both tap the substrate and extract as one net, while the schematic has two ports. No run of psr or pm_brokaw could start there. The testbenches now load ATEST with atest_pad, the kit's pad with vss and iovss on one port, as this chip has one ground. layout/pad.tcl places the kit's own pad layout and labels that port on the three iovss pieces and the vss rail. Its extraction holds the clamps, antenna diodes and rppd of the kit's schematic, and both configurations end in SIGNOFF PASS (`signoff run` of each, psr -82.8 dB and pm_brokaw 69.2 degrees at fast_hot). signoff/bias.toml and the records still simulate the pad from the kit's schematic, with both grounds at 0 V as before.
