@@ -95,7 +95,7 @@ The trim codes that the 27 C search picks over the 20 samples of the tc and iout
 
 TRIM_I cannot keep every corner's nominal code between 4 and 11 with a step under 2 %. rppd, the converter's MOS and VREF spread the untrimmed output current by about 22 % between fast_hot and slow_cold, against the 28 % that 15 steps of under 2 % span. The range is centred instead, with the ideal code near 1.4 at fast_hot and 13.6 at slow_cold, and the mismatch samples pick codes 1 to 14. doc/notes.md gives the figures.
 
-doc/records.md holds the longer runs outside CI. Its sections other than Characteristics were run before tmux held ATEST in normal mode and before `make target` moved the trim target from 1.0419 to 1.04167 V, and have not been run again. The characteristics were run on the final circuit. With 50 mismatch samples a corner under the project's own seed, every sample of tc, iout, pad and startup gives every figure, and TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, and two of the 50 crossing runs stop (psr at ff with wcs passives, -40 C and 2.7 V, and events at ff, -40 C and 3.6 V). Every crossing that ran meets its row. signoff/pending lists each of these.
+doc/records.md holds the longer runs outside CI, all run on the final circuit on 2026-12-25. With 50 mismatch samples a corner under the project's own seed, every sample of iout, pad and startup gives every figure, and two of the 150 tc samples (one at tt, one at fast_hot) find no operating point at -40 C. TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, below 1.9 V of supply. 49 of the 50 crossing runs meet their rows, and the events run at ff with wcs passives, -40 C and 2.7 V stops on a test-mode edge with the core at rest. signoff/pending lists each of these with its cause.
 
 signoff/bgr_core.toml and signoff/amp_main.toml sign off each drawn block on its own, with DRC in the kit's deck, LVS, extraction and the locked row at the three corners on the whole circuit with that one block extracted. Both end in SIGNOFF PASS in `signoff run` of each on 2026-12-25: PSR at most -82.8 dB (fast_hot) with bgr_core extracted, and a Brokaw phase margin of at least 69.2 degrees (fast_hot) with amp_main extracted. A configuration of kind analog simulates every kit cell from a layout, and the kit's analog pad fails LVS on its own, because its vss and iovss both tap the substrate. The testbenches therefore load ATEST with atest_pad (benches/atest_pad.sp), the kit's pad with its two grounds on one port as this chip connects them, drawn by layout/pad.tcl around the kit's own layout.
 
@@ -114,7 +114,7 @@ The tests of the project's measurement scripts and the self-checking testbench o
 
     make test
 
-`make layout` draws the core, which the sign-off needs, and `make rules` measures LU.b and the spacing beside wide metal on it. `make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, `make figures` runs the characteristics of that file (output compliance, line regulation, noise and the trim transfer), and `make signoff` runs the sign-off. `make plots` draws the datasheet's curves with gnuplot, and `make target` recomputes the zero-TC VREF target of ip/bias_target.sp from the tc testbench. CI runs none of records, crossings, figures, plots and target, and the configurations of the records are kept in records/, because CI runs every configuration in signoff/.
+`make layout` draws the core and ATEST's pad, which the sign-off needs, and `make rules` measures LU.b and the spacing beside wide metal on it. `make build` checks that signoff reads the configuration and that every netlist parses. `make records` runs the longer records of doc/records.md, `make crossings` runs the crossings of the corners for the last section of that file, `make figures` runs the characteristics of that file (output compliance, line regulation, noise and the trim transfer), and `make signoff` runs the sign-off. `make plots` draws the datasheet's curves with gnuplot, and `make target` recomputes the zero-TC VREF target of ip/bias_target.sp from the tc testbench. CI runs none of records, crossings, figures, plots and target, and the configurations of the records are kept in records/, because CI runs every configuration in signoff/.
 
 ## Tools
 
@@ -149,7 +149,7 @@ The tester sets TEST_EN = 1 and TEST_SEL = 0, reads VREF on ATEST with a 1 Gohm,
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | records/ | the configurations of the records outside CI, with their own corners and sampled rows |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
-| layout/ | layout/core.tcl, which draws bgr_core and amp_main, and the renderer of their pictures |
+| layout/ | layout/core.tcl, which draws bgr_core and amp_main, layout/pad.tcl, which places the kit's pad as atest_pad, and the renderer of the pictures |
 | doc/ | datasheet, design review, design notes, records, the curves and the layout pictures |
 
 ## Deviations from the plan
@@ -166,7 +166,7 @@ Q2 has 60 unit emitters against Q1's 4 (the plan has 32 against 4), and each res
 
 ## Layout
 
-layout/core.tcl draws bgr_core and amp_main in Magic with the kit's device generators and the kit's own npn13G2 cell, and `make layout` writes build/gds/bgr_core.gds and build/gds/amp_main.gds. The sizes below are the outlines that layout/core.tcl draws, and the areas in the results come from the LVS of the same CI run. `make pictures` renders the PNGs below with KLayout. Every port and every inner net that a testbench probes or sets a nodeset on is labelled in the top cell.
+layout/core.tcl draws bgr_core and amp_main in Magic with the kit's device generators and the kit's own npn13G2 cell, and `make layout` writes build/gds/bgr_core.gds and build/gds/amp_main.gds, and build/gds/atest_pad.gds from layout/pad.tcl. The sizes below are the outlines that layout/core.tcl draws, and the areas in the results come from the LVS of the same CI run. `make pictures` renders the PNGs below with KLayout. Every port and every inner net that a testbench probes or sets a nodeset on is labelled in the top cell.
 
 | block | size (um) | arrangement |
 |---|---|---|

@@ -172,7 +172,7 @@ bgr_core and amp_main are drawn by layout/core.tcl. Both pass the kit's DRC deck
 ## Not yet characterised
 
 - The outputs do not hold 1 % from 0.5 V to VDD. The pin range within 1 % is 0.5 V to 1.2 V, set by the process corners at -40 C that only the design review swept. Up to 3.6 V at -40 C an output rises by up to 5.3 %, which a cascode of five small devices and about 2 uA of bias would reduce to about 1.4 %.
-- TRIM_I leaves too little range for 4 sigma of the mismatch at fast_hot and slow_cold (doc/records.md, Mismatch samples, run before tmux held ATEST in normal mode).
-- A 10 ms supply ramp stops the simulator at tt and slow_cold, and two of the 50 crossing runs stop (doc/records.md, runs made before tmux held ATEST in normal mode). Neither records run was repeated on the final circuit.
+- TRIM_I leaves too little range for 4 sigma of the mismatch at fast_hot and slow_cold (doc/records.md, Mismatch samples).
+- A 10 ms supply ramp stops the simulator at tt and slow_cold below 1.9 V of supply, one of the 50 crossing runs stops on a test-mode edge, and two of 150 tc mismatch samples in the records find no operating point at -40 C (doc/records.md).
 - The remaining blocks (cmfb_amp, startup, bias, v2i_amp, v2i, sinks, tmux) are not drawn, so their figures carry only estimated wire loads.
 - Noise, line regulation, compliance and the trim transfer were run with nominal devices only, and the model was fitted and compared with nominal devices only.

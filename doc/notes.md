@@ -98,6 +98,8 @@ The converter's range ran from about -12 % to +19 %, so at ff with bcs passives 
 
 A power-up with a 10 ms supply ramp stops with a timestep too small in a Q1 unit at tt (3.8 ms, 1.25 V of supply) and at slow_cold (6.9 ms, 1.86 V), while VCE is still under 0.14 V. At fast_hot it runs through. A supply qualifier that held the kick until the supply was up was tried and not kept. The cause is not found, and the two runs are listed in signoff/pending and in the records.
 
+Copies of the two stopped decks (the records' startup runs at tramp = 10 ms, nominal devices, run in ngspice with every node saved, not kept) narrow it down. At tt the kick's 5 uA source lifts vb from 0.08 V to 0.5 V within about 10 us once the supply reaches 1.25 V, and ngspice reports a NaN in the self-heating node of a Q1 unit just before the stop. With the npn13G2 self-heating turned off, the same deck runs through. After the kick, Q1 and Q2 then sit in saturation (vb 0.9 V, collectors 0.31 V, a base-collector forward voltage of up to 0.6 V) until the supply reaches 1.6 V, where the sources have the headroom to lift the collectors, and VREF settles at 1.049 V. A copy that kept the collector tie closed while pg stayed under an NMOS threshold still stopped at 1.26 V of supply, with the tie closed. At slow_cold the stop comes earlier in the start, as the bias block turns on at 1.86 V of supply (its PMOS gates fall by 0.15 V in the last 0.1 ms) and before the kick has lifted vb (still near 0.1 V), and that deck also stops with the self-heating turned off. Both stops lie below 1.9 V of supply, where the core carries picoamperes and VCE stays under 0.14 V, and neither shows a cause in the circuit that a change was found to remove.
+
 ## Kick released too fast
 
 On the extracted core, three of 30 power-ups at fast_hot and one at tt stopped on a timestep of 2.5e-20 s in the npn13G2 array, at the instant the kick inverter switched (kick near 1.6 V), with the collectors tied and the base-collector voltage near zero. The inverter released pg and the vb injection within one 20 ns step. kickb now carries about 1 pF of cap_cmim, so it rises in about 60 ns, and the same samples run through. A weaker or starved pull-up did the same for the power-ups, but it changed the DC path of the startup block, and the fresh -40 C operating points of tc and iout then failed on most samples at fast_hot. The capacitor leaves every operating point as it was.
@@ -155,3 +157,11 @@ On a copy of the design with rI half a TRIM_I step longer, the model bench at sl
 ## Kit pad in the drawn-block configurations
 
 signoff/bgr_core.toml and signoff/amp_main.toml stayed open on the kit's analog pad. A configuration of kind analog simulates every kit cell from a layout, and the pad's own layout failed LVS against the kit's schematic, because its vss and iovss both tap the substrate and extract as one net, while the schematic has two ports. No run of psr or pm_brokaw could start there. The testbenches now load ATEST with atest_pad, the kit's pad with vss and iovss on one port, as this chip has one ground. layout/pad.tcl places the kit's own pad layout and labels that port on the three iovss pieces and the vss rail. Its extraction holds the clamps, antenna diodes and rppd of the kit's schematic, and both configurations end in SIGNOFF PASS (`signoff run` of each, psr -82.8 dB and pm_brokaw 69.2 degrees at fast_hot). signoff/bias.toml and the records still simulate the pad from the kit's schematic, with both grounds at 0 V as before.
+
+## Cold operating point with the pad hold
+
+In the records' mismatch run (50 samples a corner, seed 1729), one tc sample at tt (sample 47) found no operating point at -40 C in normal mode, through gmin stepping, source stepping and the transient operating point. benches/dut.sp gave hints for every logic node of tmux except the two of the pad hold (enb and hold). With those hints, a copy of that sample's deck runs through, with a largest collector-mean offset of 29.3 mV, and the tc testbench at tt gives the same figures as before (`signoff sim signoff/bias.toml tc --corner tt`, 15.3 ppm/C worst).
+
+## Test-mode edges in the crossings
+
+On the final circuit, the crossings stopped the events testbench at ff, -40 C and 2.7 V at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a step of 2.5e-20 s in a Q1 unit. Every node of the core was at rest, and ngspice reported a NaN in the npn13G2 self-heating just before the stop. Copies of that deck ran through with a truncation-error tolerance of 1 instead of 7 (4 % more time), with a relative tolerance of 1e-5, or with the self-heating turned off. With trtol=1 in the events testbench, the run at tt stopped at 200 us instead, on a TEST_SEL edge, so the option was not kept. After the pad-hold hints above, ff at -40 C and 2.7 V ran through (VCE 0.83 V), and the run at ff with wcs passives, -40 C and 2.7 V stopped in the same way at 300 us, on a TEST_SEL edge. These stops move between corners with changes that leave every operating point as it was, and the one that remains is listed in signoff/pending.
