@@ -158,7 +158,7 @@ A self-checking testbench (model/bias_model_tb.sv, run by `make test`) drives th
 
 ## Layout
 
-bgr_core and amp_main are drawn by layout/core.tcl. Both pass the kit's DRC deck with no error and match LVS, and scripts/matching.tcl and scripts/rules.tcl find no matching slip and no LU.b or wide-metal spacing violation (CI, rows matching_centroid, matching_orientation, matching_dummies, rules_lub and rules_wide_spacing).
+bgr_core and amp_main are drawn by layout/core.tcl. Both pass the kit's DRC deck with no error and match LVS, and scripts/matching.tcl and scripts/rules.tcl find no matching slip and no LU.b or wide-metal spacing violation (CI, rows matching_centroid, matching_orientation, matching_dummies, rules_lub and rules_wide_spacing). Each block is also signed off on its own, with the whole circuit simulated around that one extracted block, and signoff/bgr_core.toml and signoff/amp_main.toml end in SIGNOFF PASS (CI).
 
 | block | outline (um) | area from LVS (um2) | wiring capacitance (fF) |
 |---|---|---|---|

@@ -164,4 +164,4 @@ In the records' mismatch run (50 samples a corner, seed 1729), one tc sample at 
 
 ## Test-mode edges in the crossings
 
-On the final circuit, the crossings stopped the events testbench at ff, -40 C and 2.7 V at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a step of 2.5e-20 s in a Q1 unit. Every node of the core was at rest, and ngspice reported a NaN in the npn13G2 self-heating just before the stop. Copies of that deck ran through with a truncation-error tolerance of 1 instead of 7 (4 % more time), with a relative tolerance of 1e-5, or with the self-heating turned off. With trtol=1 in the events testbench, the run at tt stopped at 200 us instead, on a TEST_SEL edge, so the option was not kept. After the pad-hold hints above, ff at -40 C and 2.7 V ran through (VCE 0.83 V), and the run at ff with wcs passives, -40 C and 2.7 V stopped in the same way at 300 us, on a TEST_SEL edge. These stops move between corners with changes that leave every operating point as it was, and the one that remains is listed in signoff/pending.
+On the final circuit, the crossings stopped the events testbench at ff, -40 C and 2.7 V at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a step of 2.5e-20 s in a Q1 unit. Every node of the core was at rest, and ngspice reported a NaN in the npn13G2 self-heating just before the stop. Copies of that deck ran through with a truncation-error tolerance of 1 instead of 7 (4 % more time), with a relative tolerance of 1e-5, or with the self-heating turned off. With trtol=1 in the events testbench, the run at tt stopped at 200 us instead, on a TEST_SEL edge, so the option was not kept. After the pad-hold hints above, ff at -40 C and 2.7 V ran through (VCE 0.83 V), and the run at ff with wcs passives, -40 C and 2.7 V stopped in the same way at 300 us, on a TEST_SEL edge. A copy of that last deck without the 36 dummy npn13G2 stopped at 260 us instead. These stops move between corners and edges with changes that leave every operating point as it was, and the one that remains is listed in signoff/pending.
