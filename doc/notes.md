@@ -160,7 +160,7 @@ signoff/bgr_core.toml and signoff/amp_main.toml stayed open on the kit's analog 
 
 ## Cold operating point with the pad hold
 
-In the records' mismatch run (50 samples a corner, seed 1729), one tc sample at tt (sample 47) found no operating point at -40 C in normal mode, through gmin stepping, source stepping and the transient operating point. benches/dut.sp gave hints for every logic node of tmux except the two of the pad hold (enb and hold). With those hints, a copy of that sample's deck runs through, with a largest collector-mean offset of 29.3 mV, and the tc testbench at tt gives the same figures as before (`signoff sim signoff/bias.toml tc --corner tt`, 15.3 ppm/C worst).
+In the records' mismatch run (50 samples a corner, seed 1729), one tc sample at tt (sample 47) found no operating point at -40 C in normal mode, through gmin stepping, source stepping and the transient operating point. benches/dut.sp gave hints for every logic node of tmux except the two of the pad hold (enb and hold), and with those hints a copy of that sample's deck runs through. The tc testbench at tt then gave the same figures as before (`signoff sim signoff/bias.toml tc --corner tt`, 15.3 ppm/C worst). The records run with the hints lost two other tc samples in the same way (tt 17290015 and fast_hot 17290038), and copies of those two decks run through without the hints, with a junction gmin of 10 pS, or without noopiter. The fresh -40 C operating point of the extracted core with mismatch is fragile, and a change of the hints moves the failures to other samples. The hints are kept, because they match the mode of every testbench. A gmin of 1e-11 in the configuration stopped the events run at tt on a test-mode edge and was not kept, and noopiter stays for the cold operating points that it cured. The two samples are listed in signoff/pending.
 
 ## Test-mode edges in the crossings
 
