@@ -31,5 +31,6 @@ xdut vdd 0 iout0 iout1 iout2 iout3 atest test_en test_sel tv0 tv1 tv2 tv3 ti0 ti
 .nodeset v(xdut.copy_en)={vdd*creq} v(xdut.xtmux.cd1)={vdd*(1-creq)} v(xdut.xtmux.cdly)={vdd*creq}
 
 * pad hold, on in normal mode
-* Without these, the fresh -40 C operating point of a tc mismatch sample at tt failed.
+* These moved the fresh -40 C operating-point failures of the records' tc samples from one
+* sample to two others, and are kept because they match the mode of every testbench.
 .nodeset v(xdut.xtmux.enb)={vdd*(1-ten)} v(xdut.xtmux.hold)=0
