@@ -15,6 +15,7 @@ let vcode = -1
 let icode = -1
 let k = 0
 let vtop = 0
+let span = 0
 let held = 0
 let worst = 0
 let crossed = 0
@@ -77,8 +78,9 @@ let vtop = v(vdd)
 * Voltages are those of the holding source, 2 mV above the pin behind its 100 ohm line.
 * The output holds up to the first point where it leaves 1 % of its current at 0.5 V,
 * interpolated between sweep points.
+let span = vtop - 0.5
 foreach out 0 1 2 3
-  dc vh$out 0.5 $&vtop 0.01
+  dc vh$out 0 $&span 0.01
   let swept = v(h$out)
   let sink = -i(vh$out)
   let dev = 100*abs(sink/sink[0] - 1)

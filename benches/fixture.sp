@@ -24,11 +24,12 @@ rti3 pti3 ti3 1k
 rten pten test_en 1k
 rtsel ptsel test_sel 1k
 
-* outputs held at 0.5 V through a 2 pF line
-vh0 h0 0 {vhold}
-vh1 h1 0 {vhold}
-vh2 h2 0 {vhold}
-vh3 h3 0 {vhold}
+* outputs held on one line at 0.5 V, each through 100 ohm and 2 pF
+vline hline 0 {vhold}
+vh0 h0 hline 0
+vh1 h1 hline 0
+vh2 h2 hline 0
+vh3 h3 hline 0
 rl0 h0 iout0 100
 rl1 h1 iout1 100
 rl2 h2 iout2 100

@@ -1,11 +1,16 @@
 punto-bias test-pad copy against each output at the same terminal voltage
 .include ip/bias_top.sp
 .include ip/bias_target.sp
-.param tvcode=8 ticode=8 ten=1 tsel=0 vhold=0.5 vforce=0.5 rforce=1e15
+.param tvcode=8 ticode=8 ten=1 tsel=0 vhold=0.5 vforce=0.5 rforce=1e15 rsweep=1e15
 vdd vdd 0 {vdd}
 .include benches/mode.sp
 .include benches/fixture.sp
 .include benches/dut.sp
+
+* second forcing path, from the outputs' hold line, so one sweep moves the pad and the outputs
+* together; it has the outputs' 100 ohm, so the pad sits at their pin voltage
+vsweep hline sweep 0
+rsweep sweep tester {rsweep}
 
 .control
 * loop state lives in the const plot, so it is declared before the first analysis
@@ -14,6 +19,9 @@ let best = 1e9
 let vcode = -1
 let icode = -1
 let k = 0
+let vtop = 0
+let worst = 0
+let worst_at = 0
 
 * vref search at 27 C, read on the pin
 option temp=27
@@ -50,18 +58,43 @@ while k < 16
 end
 alterparam ticode = $&icode
 
-* copy mode at the corner temperature, pin and outputs at 0.5 V
+* copy mode at the corner temperature, pad and outputs swept together from 0.5 V to vdd
+* The pad current leaves out the 1 nA/V of the tester's voltmeter.
+alterparam rforce = 1e15
+alterparam rsweep = 100
 reset
 op
+let vtop = v(vdd)
 if abs(v(xdut.cm) - v(xdut.vref)) > 0.1
   let failed = 1
 end
-let copy = -i(vforce)
-let worst = 100*max(max(abs(copy/(-i(vh0)) - 1), abs(copy/(-i(vh1)) - 1)), max(abs(copy/(-i(vh2)) - 1), abs(copy/(-i(vh3)) - 1)))
-let copyu = copy*1e6
+dc vline 0.5 $&vtop 0.05
+let swept = v(hline)
+let copy = i(vsweep) - v(tester)/1e9
+let off = abs(v(xdut.cm) - v(xdut.vref))
+let here = 100*max(max(abs(copy/(-i(vh0)) - 1), abs(copy/(-i(vh1)) - 1)), max(abs(copy/(-i(vh2)) - 1), abs(copy/(-i(vh3)) - 1)))
+if abs(swept[length(swept) - 1] - vtop) > 1e-3
+  let failed = 1
+  echo "pad: the sweep stopped short of vdd"
+end
+let k = 0
+while k < length(here)
+  if off[k] > 0.1
+    let failed = 1
+  end
+  if here[k] > worst
+    let worst = here[k]
+    let worst_at = swept[k]
+  end
+  let k = k + 1
+end
+let low = here[0]
+let copyu = copy[0]*1e6
 echo "trim_v_code = $&vcode"
 echo "trim_i_code = $&icode"
 echo "copy_ua = $&copyu"
+echo "err_low_pct = $&low"
+echo "err_at_v = $&worst_at"
 if failed = 0
   echo "err_pct = $&worst"
 else

@@ -821,7 +821,7 @@ proc figures_section {corners} {
 
 proc crossings_section {corners} {
     global crossings_config invocation
-    set benches {func psr loops startup events}
+    set benches {func psr pad loops startup events}
     lassign [simulate crossings $crossings_config $benches $corners] command output
 
     # figures of the locked, binding rows on these benches, in the order of the file
