@@ -28,7 +28,7 @@ xdut vdd 0 iout0 iout1 iout2 iout3 atest test_en test_sel tv0 tv1 tv2 tv3 ti0 ti
 .nodeset v(xdut.xtmux.gv0)={vdd*vreq} v(xdut.xtmux.gvb)={vdd*(1-vreq)} v(xdut.xtmux.gv)={vdd*vreq}
 .nodeset v(xdut.xtmux.vd1)={vdd*(1-vreq)} v(xdut.xtmux.vdly)={vdd*vreq}
 .nodeset v(xdut.xtmux.gc0)={vdd*creq} v(xdut.xtmux.gcb)={vdd*(1-creq)} v(xdut.xtmux.gc)={vdd*creq}
-.nodeset v(xdut.copy_en)={vdd*creq} v(xdut.xtmux.cd1)={vdd*(1-creq)} v(xdut.xtmux.cdly)={vdd*creq}
+.nodeset v(xdut.xtmux.cd1)={vdd*(1-creq)} v(xdut.xtmux.cdly)={vdd*creq}
 
 * pad hold, on in normal mode
 * These moved the fresh -40 C operating-point failures of the records' tc samples from one

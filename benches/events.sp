@@ -17,7 +17,8 @@ vtester force 0 pwl 0 0 240u 0 241u {vdd}
 .include benches/dut.sp
 
 .control
-save xdut.vref xdut.ca xdut.cb xdut.xcore.ve xdut.xcore.e2 xdut.kick
+save xdut.vref xdut.ca xdut.cb xdut.xcore.ve xdut.xcore.e2 xdut.kick vdd
+save xdut.xtmux.gv xdut.xtmux.gvb xdut.xtmux.gc xdut.xtmux.gcp
 tran 20n 340u
 let vce = max(xdut.ca - xdut.xcore.ve, xdut.cb - xdut.xcore.e2)
 let vbe_reverse = max(xdut.xcore.ve - xdut.vref, xdut.xcore.e2 - xdut.vref)
@@ -28,5 +29,56 @@ meas tran vbc_max_v max vbc from=55u to=340u
 meas tran vref_min_v min xdut.vref from=55u to=340u
 meas tran vref_max_v max xdut.vref from=55u to=340u
 meas tran kick_max_v max xdut.kick from=55u to=340u
+
+* break-before-make on the four changes between the vref and copy paths
+* A switch counts as closing once its gate is 0.5 V past its off level, so the gap runs
+* from the last gate of the opening path to the first gate of the closing one. Each
+* measure starts from -1, because a failed meas keeps its old value.
+let vref_n = xdut.xtmux.gv - 0.5
+let vref_p = vdd - 0.5 - xdut.xtmux.gvb
+let copy_n = xdut.xtmux.gc - 0.5
+let copy_p = vdd - 0.5 - xdut.xtmux.gcp
+let gap_min = 1
+let missed = 0
+foreach edge 180u 280u
+  let open_n = -1
+  let open_p = -1
+  let close_n = -1
+  let close_p = -1
+  meas tran open_n when vref_n=0 fall=1 from=$edge
+  meas tran open_p when vref_p=0 fall=1 from=$edge
+  meas tran close_n when copy_n=0 rise=1 from=$edge
+  meas tran close_p when copy_p=0 rise=1 from=$edge
+  if min(min(open_n, open_p), min(close_n, close_p)) < 0
+    let missed = 1
+  end
+  let gap = min(close_n, close_p) - max(open_n, open_p)
+  if gap < gap_min
+    let gap_min = gap
+  end
+end
+foreach edge 200u 300u
+  let open_n = -1
+  let open_p = -1
+  let close_n = -1
+  let close_p = -1
+  meas tran open_n when copy_n=0 fall=1 from=$edge
+  meas tran open_p when copy_p=0 fall=1 from=$edge
+  meas tran close_n when vref_n=0 rise=1 from=$edge
+  meas tran close_p when vref_p=0 rise=1 from=$edge
+  if min(min(open_n, open_p), min(close_n, close_p)) < 0
+    let missed = 1
+  end
+  let gap = min(close_n, close_p) - max(open_n, open_p)
+  if gap < gap_min
+    let gap_min = gap
+  end
+end
+if missed = 0
+  let bbm_gap_ns = gap_min*1e9
+  echo "bbm_gap_ns = $&bbm_gap_ns"
+else
+  echo "events: a switch gate of the test paths did not cross on a mode change"
+end
 .endc
 .end

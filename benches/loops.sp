@@ -29,7 +29,7 @@ ipgate 0 gate dc 0 ac 0
 .nodeset v(xdut.xtmux.gv0)={vdd*vreq} v(xdut.xtmux.gvb)={vdd*(1-vreq)} v(xdut.xtmux.gv)={vdd*vreq}
 .nodeset v(xdut.xtmux.vd1)={vdd*(1-vreq)} v(xdut.xtmux.vdly)={vdd*vreq}
 .nodeset v(xdut.xtmux.gc0)={vdd*creq} v(xdut.xtmux.gcb)={vdd*(1-creq)} v(xdut.xtmux.gc)={vdd*creq}
-.nodeset v(xdut.copy_en)={vdd*creq} v(xdut.xtmux.cd1)={vdd*(1-creq)} v(xdut.xtmux.cdly)={vdd*creq}
+.nodeset v(xdut.xtmux.cd1)={vdd*(1-creq)} v(xdut.xtmux.cdly)={vdd*creq}
 .param vreq={ten*(1-tsel)} creq={ten*tsel}
 
 .control

@@ -20,8 +20,12 @@ let vcode = -1
 let icode = -1
 let k = 0
 let vtop = 0
+let points = 0
+let lost = 0
 let worst = 0
 let worst_at = 0
+let low = 0
+let copyu = 0
 
 * vref search at 27 C, read on the pin
 option temp=27
@@ -57,48 +61,52 @@ while k < 16
   let k = k + 1
 end
 alterparam ticode = $&icode
+let vtop = v(vdd)[0]
 
 * copy mode at the corner temperature, pad and outputs swept together from 0.5 V to vdd
 * The pad current leaves out the 1 nA/V of the tester's voltmeter.
 alterparam rforce = 1e15
 alterparam rsweep = 100
 reset
-op
-let vtop = v(vdd)
-if abs(v(xdut.cm) - v(xdut.vref)) > 0.1
-  let failed = 1
-end
 dc vline 0.5 $&vtop 0.05
-let swept = v(hline)
-let copy = i(vsweep) - v(tester)/1e9
-let off = abs(v(xdut.cm) - v(xdut.vref))
-let here = 100*max(max(abs(copy/(-i(vh0)) - 1), abs(copy/(-i(vh1)) - 1)), max(abs(copy/(-i(vh2)) - 1), abs(copy/(-i(vh3)) - 1)))
-if abs(swept[length(swept) - 1] - vtop) > 1e-3
+let points = length(v(hline))
+if points < 2
   let failed = 1
-  echo "pad: the sweep stopped short of vdd"
-end
-let k = 0
-while k < length(here)
-  if off[k] > 0.1
+  echo "pad: the sweep gave no points"
+else
+  let swept = v(hline)
+  let copy = i(vsweep) - v(tester)/1e9
+  let off = abs(v(xdut.cm) - v(xdut.vref))
+  let here = 100*max(max(abs(copy/(-i(vh0)) - 1), abs(copy/(-i(vh1)) - 1)), max(abs(copy/(-i(vh2)) - 1), abs(copy/(-i(vh3)) - 1)))
+  if abs(swept[points - 1] - vtop) > 1e-3 | abs(swept[0] - 0.5) > 1e-3
     let failed = 1
+    echo "pad: the sweep did not span 0.5 V to vdd"
   end
-  if here[k] > worst
-    let worst = here[k]
-    let worst_at = swept[k]
+  let k = 0
+  while k < points
+    if off[k] > 0.1
+      let lost = 1
+    end
+    if here[k] > worst
+      let worst = here[k]
+      let worst_at = swept[k]
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if lost = 1
+    let failed = 1
+    echo "pad: the core left its operating point"
+  end
+  let low = here[0]
+  let copyu = copy[0]*1e6
 end
-let low = here[0]
-let copyu = copy[0]*1e6
 echo "trim_v_code = $&vcode"
 echo "trim_i_code = $&icode"
-echo "copy_ua = $&copyu"
-echo "err_low_pct = $&low"
-echo "err_at_v = $&worst_at"
 if failed = 0
+  echo "copy_ua = $&copyu"
+  echo "err_low_pct = $&low"
+  echo "err_at_v = $&worst_at"
   echo "err_pct = $&worst"
-else
-  echo "pad: the core left its operating point"
 end
 .endc
 .end

@@ -21,10 +21,10 @@ xstart pg vref kick tie bias_su vdd vss startup
 * converter and outputs
 xv2iamp fb vref gate bias_v2i vdd vss v2i_amp
 xv2i gate fb ti0 ti1 ti2 ti3 pg iref vdd vss v2i
-xsinks iref iout0 iout1 iout2 iout3 copy copy_en vdd vss sinks
+xsinks iref iout0 iout1 iout2 iout3 copy vdd vss sinks
 
 * test access
-xtmux vref copy atest test_en test_sel copy_en vdd vss tmux
+xtmux vref copy atest test_en test_sel vdd vss tmux
 
 * estimated wire loads between blocks, 0.2 fF/um of routing
 * ca, cb and cm lie inside the drawn core, whose extraction carries them

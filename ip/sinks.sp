@@ -1,4 +1,4 @@
-.subckt sinks iref iout0 iout1 iout2 iout3 copy copy_en vdd vss
+.subckt sinks iref iout0 iout1 iout2 iout3 copy vdd vss
 
 * reference diode, one unit
 xm0 iref iref vss vss sg13_hv_nmos w=36u l=9u   $ unit, 10 ua near 0.25 v overdrive
@@ -14,8 +14,9 @@ xm3a iout3 iref vss vss sg13_hv_nmos w=36u l=9u
 xm3b iout3 iref vss vss sg13_hv_nmos w=36u l=9u
 
 * test copy
-xmca cdrain iref vss vss sg13_hv_nmos w=36u l=9u  $ same as an output
-xmcb cdrain iref vss vss sg13_hv_nmos w=36u l=9u
-xmsw copy copy_en cdrain vss sg13_hv_nmos w=20u l=0.45u  $ about 100 ohm, 2 mv at 20 ua
+* The drain is the copy port, so with the pad switch open the sink holds copy at vss
+* and carries no current.
+xmca copy iref vss vss sg13_hv_nmos w=36u l=9u  $ same as an output
+xmcb copy iref vss vss sg13_hv_nmos w=36u l=9u
 
 .ends sinks

@@ -1,4 +1,4 @@
-.subckt tmux vref copy atest test_en test_sel copy_en vdd vss
+.subckt tmux vref copy atest test_en test_sel vdd vss
 
 * select buffers
 xp1 selb test_sel vdd vdd sg13_hv_pmos w=2u l=0.4u ; logic size
@@ -35,13 +35,11 @@ xp12 gv gvb vdd vdd sg13_hv_pmos w=2u l=0.4u ; logic size
 xn12 gv gvb vss vss sg13_hv_nmos w=1u l=0.45u ; logic size
 xp13 gcb gc0 vdd vdd sg13_hv_pmos w=2u l=0.4u ; logic size
 xn13 gcb gc0 vss vss sg13_hv_nmos w=1u l=0.45u ; logic size
-* The copy switch and the sink enable are driven slowly, about 20 ns a
-* edge, because a fast edge kicks charge into the sinks' gate line and
-* moved IOUT by 25 % for a few ns (and stalled the simulator in the pad's diodes).
+* The copy switch is driven slowly, about 20 ns an edge, because a fast edge
+* kicks charge into the sinks' gate line and moved IOUT by 25 % for a few ns
+* (and stalled the simulator in the pad's diodes).
 xp14 gc gcb vdd vdd sg13_hv_pmos w=1u l=4u ; weak, slow copy switch edge
 xn14 gc gcb vss vss sg13_hv_nmos w=0.5u l=4u ; weak, slow copy switch edge
-xp15 copy_en gcb vdd vdd sg13_hv_pmos w=0.5u l=4u ; weak, slow sink enable edge
-xn15 copy_en gcb vss vss sg13_hv_nmos w=0.5u l=8u ; weak, slow sink enable edge
 
 * delay lines, about 35 ns
 xp16 vd1 gv vdd vdd sg13_hv_pmos w=0.5u l=10u ; weak, slow rise
@@ -66,7 +64,12 @@ xn20 atest gv vi vss sg13_hv_nmos w=1u l=0.45u ; small, ron is negligible here
 xp20 atest gvb vi vdd sg13_hv_pmos w=1u l=0.4u ; small, ron is negligible here
 
 * copy path
+* A transmission gate, because an NMOS alone stops a body-affected threshold below vdd,
+* where the copy sink would see a lower drain voltage than an output at the same pin voltage.
 xn21 atest gc copy vss sg13_hv_nmos w=10u l=0.5u ; 180 ohm at 20 uA
+xp22 atest gcp copy vdd sg13_hv_pmos w=10u l=0.4u ; carries the path where xn21 runs out of gate drive
+xp23 gcp gc0 vdd vdd sg13_hv_pmos w=0.5u l=4u ; weak, slow edge as gc
+xn24 gcp gc0 vss vss sg13_hv_nmos w=0.5u l=8u ; weak, slow edge as gc
 
 * pad hold in normal mode
 * With nothing on the pad, atest is set only by the leakage of the pad's clamps, tens of

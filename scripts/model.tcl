@@ -201,7 +201,7 @@ xbias bias_main bias_cm bias_v2i bias_su vdd 0 bias
 xv2iamp fb vref gate bias_v2i vdd 0 v2i_amp
 xv2i gate fb ti0 ti1 ti2 ti3 pg iref vdd 0 v2i
 viref iref irefs 0
-xsinks irefs iout0 iout1 iout2 iout3 copy 0 vdd 0 sinks
+xsinks irefs iout0 iout1 iout2 iout3 copy vdd 0 sinks
 vcopy copy 0 0.5
 vh0 iout0 0 0.5
 vh1 iout1 0 0.5
