@@ -1,16 +1,18 @@
 punto-bias test-pad copy against each output at the same terminal voltage
 .include ip/bias_top.sp
 .include ip/bias_target.sp
-.param tvcode=8 ticode=8 ten=1 tsel=0 vhold=0.5 vforce=0.5 rforce=1e15 rsweep=1e15
+.param tvcode=8 ticode=8 ten=1 tsel=0 vhold=0.5 rforce=1e15
 vdd vdd 0 {vdd}
-.include benches/mode.sp
+
+* test mode levels
+vten tenx 0 {ten}
+vtsel tselx 0 {tsel}
+
+* tester forcing source on the outputs' hold line, so one sweep moves the pad and the outputs
+vforce force hline 0
+
 .include benches/fixture.sp
 .include benches/dut.sp
-
-* second forcing path, from the outputs' hold line, so one sweep moves the pad and the outputs
-* together; it has the outputs' 100 ohm, so the pad sits at their pin voltage
-vsweep hline sweep 0
-rsweep sweep tester {rsweep}
 
 .control
 * loop state lives in the const plot, so it is declared before the first analysis
@@ -65,8 +67,6 @@ let vtop = v(vdd)[0]
 
 * copy mode at the corner temperature, pad and outputs swept together from 0.5 V to vdd
 * The pad current leaves out the 1 nA/V of the tester's voltmeter.
-alterparam rforce = 1e15
-alterparam rsweep = 100
 reset
 dc vline 0.5 $&vtop 0.05
 let points = length(v(hline))
@@ -75,7 +75,7 @@ if points < 2
   echo "pad: the sweep gave no points"
 else
   let swept = v(hline)
-  let copy = i(vsweep) - v(tester)/1e9
+  let copy = -i(vforce) - v(tester)/1e9
   let off = abs(v(xdut.cm) - v(xdut.vref))
   let here = 100*max(max(abs(copy/(-i(vh0)) - 1), abs(copy/(-i(vh1)) - 1)), max(abs(copy/(-i(vh2)) - 1), abs(copy/(-i(vh3)) - 1)))
   if abs(swept[points - 1] - vtop) > 1e-3 | abs(swept[0] - 0.5) > 1e-3
