@@ -30,7 +30,8 @@ meas tran vref_min_v min xdut.vref from=55u to=340u
 meas tran vref_max_v max xdut.vref from=55u to=340u
 meas tran kick_max_v max xdut.kick from=55u to=340u
 
-* break-before-make on the four changes between the vref and copy paths
+* break-before-make on the four changes between the vref and copy paths, alternately
+* from vref to copy and back
 * A switch counts as closing once its gate is 0.5 V past its off level, so the gap runs
 * from the last gate of the opening path to the first gate of the closing one. Each
 * measure starts from -1, because a failed meas keeps its old value.
@@ -40,15 +41,27 @@ let copy_n = xdut.xtmux.gc - 0.5
 let copy_p = vdd - 0.5 - xdut.xtmux.gcp
 let gap_min = 1
 let missed = 0
-foreach edge 180u 280u
+let to_copy = 1
+foreach edge 180u 200u 280u 300u
+  if to_copy = 1
+    let opening_n = vref_n
+    let opening_p = vref_p
+    let closing_n = copy_n
+    let closing_p = copy_p
+  else
+    let opening_n = copy_n
+    let opening_p = copy_p
+    let closing_n = vref_n
+    let closing_p = vref_p
+  end
   let open_n = -1
   let open_p = -1
   let close_n = -1
   let close_p = -1
-  meas tran open_n when vref_n=0 fall=1 from=$edge
-  meas tran open_p when vref_p=0 fall=1 from=$edge
-  meas tran close_n when copy_n=0 rise=1 from=$edge
-  meas tran close_p when copy_p=0 rise=1 from=$edge
+  meas tran open_n when opening_n=0 fall=1 from=$edge
+  meas tran open_p when opening_p=0 fall=1 from=$edge
+  meas tran close_n when closing_n=0 rise=1 from=$edge
+  meas tran close_p when closing_p=0 rise=1 from=$edge
   if min(min(open_n, open_p), min(close_n, close_p)) < 0
     let missed = 1
   end
@@ -56,23 +69,7 @@ foreach edge 180u 280u
   if gap < gap_min
     let gap_min = gap
   end
-end
-foreach edge 200u 300u
-  let open_n = -1
-  let open_p = -1
-  let close_n = -1
-  let close_p = -1
-  meas tran open_n when copy_n=0 fall=1 from=$edge
-  meas tran open_p when copy_p=0 fall=1 from=$edge
-  meas tran close_n when vref_n=0 rise=1 from=$edge
-  meas tran close_p when vref_p=0 rise=1 from=$edge
-  if min(min(open_n, open_p), min(close_n, close_p)) < 0
-    let missed = 1
-  end
-  let gap = min(close_n, close_p) - max(open_n, open_p)
-  if gap < gap_min
-    let gap_min = gap
-  end
+  let to_copy = 1 - to_copy
 end
 if missed = 0
   let bbm_gap_ns = gap_min*1e9

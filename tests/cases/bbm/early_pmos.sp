@@ -1,0 +1,5 @@
+* as gaps_40_30, but the closing vref PMOS gate (gvb) starts 10 ns before its NMOS gate at 200 us
+vgv sgv 0 pwl 0 3.3 180u 3.3 180.01u 0 200.03u 0 200.04u 3.3 280u 3.3 280.01u 0 300.03u 0 300.04u 3.3
+vgvb sgvb 0 pwl 0 0 180u 0 180.01u 3.3 200.02u 3.3 200.03u 0 280u 0 280.01u 3.3 300.03u 3.3 300.04u 0
+vgc sgc 0 pwl 0 0 180.04u 0 180.05u 3.3 200u 3.3 200.01u 0 280.04u 0 280.05u 3.3 300u 3.3 300.01u 0
+vgcp sgcp 0 pwl 0 3.3 180.04u 3.3 180.05u 0 200u 0 200.01u 3.3 280.04u 3.3 280.05u 0 300u 0 300.01u 3.3

@@ -60,7 +60,7 @@ Worst value of each row at each corner, extracted core and schematics:
 | VREF TC, 20 samples (ppm/C) | 60 | 15.3 | 13.8 | 15.8 | 14.7 | 14.2 | 16.4 |
 | PSR at 100 Hz (dB) | -60 | -97.0 | -90.4 | -82.8 | -97.0 | -90.4 | -82.8 |
 | output error over temperature, 20 samples (%) | 5 | 1.38 | 1.65 | 1.72 | 1.62 | 1.76 | 1.84 |
-| test pad against each output, 20 samples (%) | 2 | 0.68 | 0.73 | 0.61 | 0.73 | 0.80 | 0.71 |
+| test pad against each output, pad and outputs at one voltage from 0.5 V to VDD, 20 samples (%) | 2 | 0.70 | 0.75 | 0.61 | 0.77 | 0.79 | 0.71 |
 | phase margin, Brokaw loop (deg) | 50 | 70.8 | 72.6 | 68.3 | 75.6 | 77.2 | 73.3 |
 | phase margin, Brokaw loop in test mode (deg) | 50 | 71.2 | 73.0 | 68.7 | 75.9 | 77.6 | 73.6 |
 | phase margin, common-mode loop (deg) | 50 | 83.2 | 83.2 | 83.4 | 83.4 | 83.3 | 83.6 |
@@ -69,6 +69,7 @@ Worst value of each row at each corner, extracted core and schematics:
 | settling after a 10 us ramp, 10 samples (us) | 50 | 10.2 | 20.6 | 6.5 | 10.1 | 20.4 | 6.5 |
 | largest VCE at power-up, 10 samples (V) | 1.5 | 0.71 | 0.80 | 0.57 | 0.70 | 0.79 | 0.57 |
 | largest VCE on supply steps and mode changes (V) | 1.5 | 0.75 | 0.85 | 0.61 | 0.75 | 0.85 | 0.61 |
+| break-before-make gap between the VREF and copy paths (ns) | 0 | 31.2 | 36.5 | 33.6 | 31.2 | 36.5 | 33.6 |
 | largest base-collector forward voltage at power-up, 10 samples (V), printed | - | 0.22 | 0.18 | 0.27 | 0.20 | 0.17 | 0.25 |
 | largest base-collector forward voltage on supply steps and mode changes (V), printed | - | 0.087 | 0.085 | 0.107 | 0.088 | 0.085 | 0.109 |
 | collector mean off vb, -40 to 125 C, 20 samples (mV) | 60 | 33.4 | 32.8 | 33.7 | 29.3 | 28.6 | 29.9 |
@@ -82,7 +83,7 @@ Worst value of each row at each corner, extracted core and schematics:
 | units off their group's orientation, groups without dummies (drawn) | 0 | 0, 0 | | | | | |
 | LU.b violations, wide-metal spacing violations (drawn, scripts/rules.tcl) | 0 | 0, 0 | | | | | |
 
-The supply-current row applies at typical only. The matching and rules rows read the drawn GDS and have no corners. The model rows come from the command bench model, which fits the real-number model at each corner and runs no schematic column. The rows with ATEST open run with nominal devices and nothing on the pad in normal mode. Every sample of the run gave every figure. The base-collector forward voltage of every npn13G2 is printed beside VCE and is no row of the specification.
+The supply-current row applies at typical only. The test-pad row sweeps ATEST and the four outputs together from 0.5 V to VDD in copy mode, after both trims, and takes the worst point of the sweep. The break-before-make row is the project's own, and the events testbench counts each switch gate of the test paths from 0.5 V past its off level. The matching and rules rows read the drawn GDS and have no corners. The model rows come from the command bench model, which fits the real-number model at each corner and runs no schematic column. The rows with ATEST open run with nominal devices and nothing on the pad in normal mode. Every sample of the run gave every figure. The base-collector forward voltage of every npn13G2 is printed beside VCE and is no row of the specification.
 
 The three planted faults are caught: a sink unit wired to the wrong output fails func_typical (50.1 %), every R2 unit drawn one pitch off the common centre fails matching_centroid (1.32 pitches), and the PTAT leg's gate wired to vdd fails model_drift (1.86 to 1.99 %), while the model still agrees with the faulty transistors, because TRIM_I hides the missing current at 27 C.
 
@@ -159,6 +160,8 @@ The common-mode loop is opened at the cmfb_amp input gate instead of at pg. The 
 bgr_core and startup share a port that the plan does not have (tie). While startup kicks vb and for about a microsecond after, two NMOS switches in bgr_core tie both collectors to vb, so neither npn13G2 can saturate before MPA and MPB carry current, and amp_main parks its output stage at balance. The tie is released over about 200 ns.
 
 A 1 Mohm rppd runs from the collector mean to vb. npn13G2 self-heating gives the collector common mode a negative conductance at 125 C, because the dense Q1 heats more than Q2 as the collectors rise, and without the load the opened common-mode loop had a right-half-plane pole near 0.3 Hz at fast_hot. The pg preset is 0.76 of the core branch current, the cmfb_amp steering stage can add up to 0.75, and cmfb_amp limits the swing of its first-stage output to one threshold either side of its mirror node.
+
+sinks has no copy switch and no enable port (copy_en). The copy sink's drain is the copy port, and the copy switch of tmux is one transmission gate, so the copy sink sees the pad's voltage up to VDD, as each output sink sees its pin, and holds copy at VSS with no current while the path is open.
 
 tmux holds ATEST to VSS through 100 kohm and 1 pF in normal mode, so that the pad may be left unbonded, and a voltage on the pad in normal mode draws 25 to 40 uA through the hold. The outputs hold 1 % only up to 1.2 V instead of up to VDD, because the sinks are single devices without a cascode.
 

@@ -68,7 +68,7 @@ Both trims are monotonic. A higher TRIM_V code raises VREF and a higher TRIM_I c
 | 1 | 0 | VREF through the 1 Mohm isolator | off |
 | 1 | 1 | sinks the copy current from a forced voltage | on, matched to one output |
 
-The outputs keep their currents in every mode. A mode change opens one path before it closes the other, with about 35 ns between them, so VREF never meets the copy. Entering test mode with ATEST anywhere from 0 V to VDD leaves every npn13G2 below 0.85 V of VCE (row vce_events).
+The outputs keep their currents in every mode. A mode change opens one path before it closes the other, with at least 31 ns between them (row bbm_events), so VREF never meets the copy. Each path is a transmission gate, so the copy sink sees the pad's voltage up to VDD as an output sink sees its pin. Entering test mode with ATEST anywhere from 0 V to VDD leaves every npn13G2 below 0.85 V of VCE (row vce_events).
 
 ## Electrical characteristics
 
@@ -101,7 +101,7 @@ The source column says what was simulated. Extracted means bgr_core and amp_main
 | output change from 0.5 V to VDD | nominal devices | 2.20 | 3.39 | 4.40 | % | extracted | figures |
 | output compliance, within 1 %, other processes at -40 C | sinks alone, ff, fs, tt, sf | 1.216 | | 1.242 | V | schematic | design review |
 | output change from 0.5 V to 3.6 V at -40 C | sinks alone, ff, tt, ss | 5.16 | | 5.30 | % | schematic | design review |
-| copy current against each output | same terminal voltage, 20 samples a corner | 0.12 | 0.42 | 0.73 | % | extracted | CI, row pad |
+| copy current against each output | pad and outputs at one voltage, swept from 0.5 V to VDD, 20 samples a corner | 0.16 | 0.45 | 0.75 | % | extracted | CI, row pad |
 | supply current | normal mode, outputs excluded, nominal devices | 45.8 | 58.8 | 78.6 | uA | extracted | CI, rows idd and idd_atest_open |
 | settling after power-up | VREF and outputs within 1 %, from the end of a 10 us ramp, 10 samples a corner | 6.3 | 9.9 | 20.6 | us | extracted | CI, row settle |
 | largest VCE at power-up | 10 samples a corner | 0.53 | 0.68 | 0.80 | V | extracted | CI, row vce |

@@ -174,4 +174,4 @@ A PMOS beside each of the two switches, its gate from a weak inverter of the NMO
 
 A review of the change against the specification and the plan, with tmux and sinks simulated alone, found the drop across the transmission gate above the 20 mV that the change had budgeted. It reaches 29 to 31 mV at ss and 2.7 V (about 1.45 kohm near 1.7 V on the pad, where neither device is fully on), which moves the copy by 0.02 %. The budget is 35 mV and the sizes were kept. The review also measured 0.17 mV of error that the open copy path adds to the VREF reading at fast_hot, and a gate-line kick of 21 mV instead of 17 mV when the copy path closes with ATEST at VDD.
 
-In the pad testbench with the two transmission gates, tt sample 7 found no operating point at the first point of the sweep, at 0.5 V, while a single operating point there converged. With one transmission gate the sweep runs up from 0.5 V on every sample.
+The first swept pad testbench forced the pad from the outputs' hold line through a second path (a 0 V source and a resistor that was 1e15 ohm until the sweep), beside the tester's own forcing source. With the two transmission gates, tt sample 7 found no operating point at the first point of its sweep, at 0.5 V, while a single operating point there converged. With one transmission gate, the schematic run lost the first operating point of the TRIM_I search on tt sample 1, which converged with the second path deleted. The tester's forcing source now sits on the hold line itself, so the testbench has no element that the other testbenches lack, and every sample of the extracted and the schematic runs gives its figure.
