@@ -30,7 +30,7 @@ The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd a
 
 ## Results
 
-The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-25, which took 1043 s on 8 cores (17 minutes, with the layout, the tests, the kit-rule script and the two drawn-block configurations). That run ends in SIGNOFF PASS for all three configurations, with all 29 rows of signoff/bias.toml met and the three planted faults caught. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the model's. bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day and the same circuit. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
+The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-25, which took 1043 s on 8 cores (17 minutes, with the layout, the tests, the kit-rule script and the two drawn-block configurations). That run ends in SIGNOFF PASS for all three configurations, with all 30 rows of signoff/bias.toml met and the three planted faults caught. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the model's. bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day and the same circuit. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
 
 At typical (tt: 3.3 V, 27 C), after both trims, extracted core:
 
@@ -96,7 +96,7 @@ The trim codes that the 27 C search picks over the 20 samples of the tc and iout
 
 TRIM_I cannot keep every corner's nominal code between 4 and 11 with a step under 2 %. rppd, the converter's MOS and VREF spread the untrimmed output current by about 22 % between fast_hot and slow_cold, against the 28 % that 15 steps of under 2 % span. The range is centred instead, with the ideal code near 1.4 at fast_hot and 13.6 at slow_cold, and the mismatch samples pick codes 1 to 14. doc/notes.md gives the figures.
 
-doc/records.md holds the longer runs outside CI, all run on the final circuit on 2026-12-25. With 50 mismatch samples a corner under the project's own seed, every sample of iout, pad and startup gives every figure, and two of the 150 tc samples (one at tt, one at fast_hot) find no operating point at -40 C. TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, below 1.9 V of supply. 49 of the 50 crossing runs meet their rows, and the events run at ff with wcs passives, -40 C and 2.7 V stops on a test-mode edge with the core at rest. signoff/pending lists each of these with its cause.
+doc/records.md holds the longer runs outside CI, all run on the final circuit on 2026-12-26. With 50 mismatch samples a corner under the project's own seed, every sample of tc, iout, pad and startup gives every figure, and the test pad stays within 0.90 % of each output from 0.5 V to VDD. TRIM_V keeps mean +- 4 sigma of its codes inside 0 to 15 at every corner (1.4 to 11.1 at slow_cold), while TRIM_I does so only at tt. A 100 ns supply ramp keeps VCE at least 738 mV under 1.5 V. The 10 ms ramp stops the solver at tt and slow_cold, below 1.9 V of supply. 58 of the 60 crossing runs meet their rows, the pad row with at most 0.14 % (ss, 3.6 V, -40 C), and the events runs at ss, 125 C and 2.7 V and at ff, -40 C and 2.7 V stop on test-mode edges. signoff/pending lists each of these with its cause.
 
 signoff/bgr_core.toml and signoff/amp_main.toml sign off each drawn block on its own, with DRC in the kit's deck, LVS, extraction and the locked row at the three corners on the whole circuit with that one block extracted. Both end in SIGNOFF PASS in the same CI run: PSR at most -82.8 dB (fast_hot) with bgr_core extracted, and a Brokaw phase margin of at least 69.2 degrees (fast_hot) with amp_main extracted. The extraction of atest_pad gives 957 fF of wiring on the pad's own layout. A configuration of kind analog simulates every kit cell from a layout, and the kit's analog pad fails LVS on its own, because its vss and iovss both tap the substrate. The testbenches therefore load ATEST with atest_pad (benches/atest_pad.sp), the kit's pad with its two grounds on one port as this chip connects them, drawn by layout/pad.tcl around the kit's own layout.
 

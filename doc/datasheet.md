@@ -77,7 +77,7 @@ Conditions are the specification's three corners: tt (typical process, 3.3 V, 27
 The source column says what was simulated. Extracted means bgr_core and amp_main from their layouts (capacitance only) and every other block from its schematic, schematic means every block from its schematic, and model means the real-number model at the parameters fitted at each corner. The runs are:
 
 - CI: `signoff run signoff/bias.toml` within `bash .ci/run` on a clean clone, 2026-12-25, on the circuit described here.
-- figures: `tclsh scripts/records.tcl figures` on 2026-12-25 (`make figures`), nominal devices, section Characteristics of doc/records.md.
+- figures: `tclsh scripts/records.tcl figures` on 2026-12-26 (`make figures`), nominal devices, section Characteristics of doc/records.md.
 - design review: ngspice sweeps of the sinks block alone with an ideal reference current, run for the review of the open-pad hold and the output range (doc/design_review.rst), not kept in the project.
 
 | parameter | conditions | min | typ | max | unit | source | run |
@@ -173,6 +173,6 @@ bgr_core and amp_main are drawn by layout/core.tcl. Both pass the kit's DRC deck
 
 - The outputs do not hold 1 % from 0.5 V to VDD. The pin range within 1 % is 0.5 V to 1.2 V, set by the process corners at -40 C that only the design review swept. Up to 3.6 V at -40 C an output rises by up to 5.3 %, which a cascode of five small devices and about 2 uA of bias would reduce to about 1.4 %.
 - TRIM_I leaves too little range for 4 sigma of the mismatch at fast_hot and slow_cold (doc/records.md, Mismatch samples).
-- A 10 ms supply ramp stops the simulator at tt and slow_cold below 1.9 V of supply, one of the 50 crossing runs stops on a test-mode edge, and two of 150 tc mismatch samples in the records find no operating point at -40 C (doc/records.md).
+- A 10 ms supply ramp stops the simulator at tt and slow_cold below 1.9 V of supply, and two of the 60 crossing runs stop on test-mode edges (doc/records.md).
 - The remaining blocks (cmfb_amp, startup, bias, v2i_amp, v2i, sinks, tmux) are not drawn, so their figures carry only estimated wire loads.
 - Noise, line regulation, compliance and the trim transfer were run with nominal devices only, and the model was fitted and compared with nominal devices only.

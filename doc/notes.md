@@ -164,13 +164,15 @@ In the records' mismatch run (50 samples a corner, seed 1729), one tc sample at 
 
 ## Test-mode edges in the crossings
 
-On the final circuit, the crossings stopped the events testbench at ff, -40 C and 2.7 V at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a step of 2.5e-20 s in a Q1 unit. Every node of the core was at rest, and ngspice reported a NaN in the npn13G2 self-heating just before the stop. Copies of that deck ran through with a truncation-error tolerance of 1 instead of 7 (4 % more time), with a relative tolerance of 1e-5, or with the self-heating turned off. With trtol=1 in the events testbench, the run at tt stopped at 200 us instead, on a TEST_SEL edge, so the option was not kept. After the pad-hold hints above, ff at -40 C and 2.7 V ran through (VCE 0.83 V), and the run at ff with wcs passives, -40 C and 2.7 V stopped in the same way at 300 us, on a TEST_SEL edge. A copy of that last deck without the 36 dummy npn13G2 stopped at 260 us instead. These stops move between corners and edges with changes that leave every operating point as it was, and the one that remains is listed in signoff/pending.
+Before the copy path became one transmission gate, the crossings stopped the events testbench at ff, -40 C and 2.7 V at 260 us, on the TEST_EN edge with the tester forcing ATEST to VDD, on a step of 2.5e-20 s in a Q1 unit. Every node of the core was at rest, and ngspice reported a NaN in the npn13G2 self-heating just before the stop. Copies of that deck ran through with a truncation-error tolerance of 1 instead of 7 (4 % more time), with a relative tolerance of 1e-5, or with the self-heating turned off. With trtol=1 in the events testbench, the run at tt stopped at 200 us instead, on a TEST_SEL edge, so the option was not kept. After the pad-hold hints above, ff at -40 C and 2.7 V ran through (VCE 0.83 V), and the run at ff with wcs passives, -40 C and 2.7 V stopped in the same way at 300 us, on a TEST_SEL edge. A copy of that last deck without the 36 dummy npn13G2 stopped at 260 us instead. These stops move between corners and edges with changes that leave every operating point as it was.
+
+With one transmission gate in the copy path, ff with wcs passives, -40 C and 2.7 V runs through (VCE 0.84 V), and two other crossings stop. At ss, 125 C and 2.7 V the run stops at 200.08 us, as the VREF path closes on the copy-to-VREF edge with ATEST at 0 V, after a NaN in the npn13G2 self-heating, and a copy with the self-heating turned off runs through (VCE 0.64 V). At ff, -40 C and 2.7 V it stops 5 ns into the TEST_SEL edge at 300 us, with ATEST at VDD. A copy with the self-heating turned off stops at the same instant and names the node test_en instead of a Q1 unit, and with every node saved it shows only the first select buffer of tmux switching at that instant. A copy whose PMOS gate driver matches the gc driver (1 um by 4 um and 0.5 um by 4 um) ran ss at 125 C and 2.7 V through, but stopped ff at -40 C at 2.7 V and at 3.6 V and the tt corner of the sign-off on test-mode edges, so it was not kept. Both stops are listed in signoff/pending.
 
 ## Copy behind the outputs near VDD
 
-The pad testbench first forced the pad and held the outputs at 0.5 V only. With both swept together from 0.5 V to VDD in copy mode after both trims, the copy fell behind the outputs by 1.67 to 2.37 % at tt, 2.59 to 3.19 % at fast_hot and 0.78 to 1.54 % at slow_cold (20 samples a corner), and by 3.21 % at ss, 3.6 V and -40 C (crossings, nominal devices), each worst at VDD. The copy reached ATEST through two NMOS switches with their gates at VDD, one in sinks (gate copy_en) and the copy switch of tmux. Neither passes a voltage within a body-affected threshold of VDD, so the copy sink's drain stopped near 2.4 V at tt while each output's drain followed its pin, and the single-device sinks gain about 3 %/V of drain voltage. The testbench now sweeps the pad and the outputs together, and the row failed as described.
+The pad testbench first forced the pad and held the outputs at 0.5 V only, so the row was never measured at another terminal voltage. With both swept together from 0.5 V to VDD in copy mode after both trims, the copy fell behind the outputs by 1.67 to 2.37 % at tt, 2.59 to 3.19 % at fast_hot and 0.78 to 1.54 % at slow_cold (20 samples a corner), and by 3.21 % at ss, 3.6 V and -40 C (crossings, nominal devices), each worst at VDD. The copy reached ATEST through two NMOS switches with their gates at VDD, one in sinks (gate copy_en) and the copy switch of tmux. Neither passes a voltage within a body-affected threshold of VDD, so the copy sink's drain stopped near 2.4 V at tt while each output's drain followed its pin, and the single-device sinks gain about 3 %/V of drain voltage.
 
-A PMOS beside each of the two switches, its gate from a weak inverter of the NMOS gate, met the row (0.74 % at most over 60 samples), but the node between the two transmission gates then floated on junction leakage in normal mode, about 0.5 V at -40 C. The tc testbench's temperature sweep lost its operating point at -35 C on tt sample 20 (`signoff run signoff/bias.toml`), and a copy of that run converged again with either PMOS removed. The sink's own switch and its enable (copy_en) were therefore removed, so the copy sink's drain is the copy port, held at VSS by the sink while the pad switch is open, and the copy switch of tmux is a single transmission gate (NMOS 10 um by 0.5 um, PMOS 10 um by 0.4 um). With the PMOS gate driven from gc through a weak inverter, the events testbench stopped at tt at 260 us on the TEST_EN edge with ATEST forced to VDD, on a timestep too small in a Q1 unit, and ran through with the npn13G2 self-heating turned off. Driving the PMOS gate from gc0 instead, with the same weak inverter, runs every edge through at all three corners, and both gates of the path now move together, which lengthens the break-before-make gap. A copy of the stopped deck also ran through with a logic-size inverter or a 4 um PMOS, and stopped at 160 us with a 10 ns maximum step.
+A PMOS beside each of the two switches, its gate from a weak inverter of the NMOS gate, met the row (0.74 % at most over 60 samples), but the node between the two transmission gates then floated on junction leakage in normal mode, about 0.5 V at -40 C. The tc testbench's temperature sweep lost its operating point at -35 C on tt sample 20 (`signoff run signoff/bias.toml`), and a copy of that run converged again with either PMOS removed. The sink's own switch and its enable (copy_en) were therefore removed, so the copy sink's drain is the copy port, held at VSS by the sink while the pad switch is open, and the copy switch of tmux is a single transmission gate (NMOS 10 um by 0.5 um, PMOS 10 um by 0.4 um). With the PMOS gate driven from gc through a weak inverter, the events testbench stopped at tt at 260 us on the TEST_EN edge with ATEST forced to VDD, on a timestep too small in a Q1 unit, and ran through with the npn13G2 self-heating turned off. Driving the PMOS gate from gc0 instead, with the same weak inverter, runs every edge through at all three corners, and both gates of the path now move together, which lengthens the break-before-make gap. A copy of the stopped deck also ran through with a logic-size inverter or a 4 um PMOS, and stopped at 160 us with a 10 ns maximum step. In `signoff run signoff/bias.toml` of the final circuit, the pad row gives 0.16 to 0.75 % from 0.5 V to VDD and the break-before-make gap is at least 31.2 ns.
 
 A review of the change against the specification and the plan, with tmux and sinks simulated alone, found the drop across the transmission gate above the 20 mV that the change had budgeted. It reaches 29 to 31 mV at ss and 2.7 V (about 1.45 kohm near 1.7 V on the pad, where neither device is fully on), which moves the copy by 0.02 %. The budget is 35 mV and the sizes were kept. The review also measured 0.17 mV of error that the open copy path adds to the VREF reading at fast_hot, and a gate-line kick of 21 mV instead of 17 mV when the copy path closes with ATEST at VDD.
 

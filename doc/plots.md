@@ -1,6 +1,6 @@
 # Datasheet curves
 
-The curves are simulations of the sign-off configuration at the tt corner, with amp_main and bgr_core from their extracted layouts and every other block from its schematic. They come from one run on 2026-12-25 of
+The curves are simulations of the sign-off configuration at the tt corner, with amp_main and bgr_core from their extracted layouts and every other block from its schematic. They come from one run on 2026-12-26 of
 
     signoff sim signoff/bias.toml tc iout psr loops startup --corner tt -j 2 --out build/plots/runs
 

@@ -1,12 +1,12 @@
 # Records outside CI
 
-These records are simulations of the whole circuit that CI does not run, because they take hours. bgr_core and amp_main are simulated from their extracted layouts (make layout), and every other block from its schematic in ip/. They were written by `make records`, the characteristics section by `make figures` and the crossings section by `make crossings`. Each section names the command that made it and the date of its run, and each figure names its run folder under the command's --out folder. A run that failed is listed with the first ngspice error or the testbench's own failure line from its run.log.
+These records are simulations of the whole circuit that CI does not run, because they take hours. bgr_core and amp_main are simulated from their extracted layouts (make layout), and every other block from its schematic in ip/. They were written by `tclsh scripts/records.tcl --jobs 8`, the characteristics section by `make figures` and the crossings section by `make crossings`. Each section names the command that made it and the date of its run, and each figure names its run folder under the command's --out folder. A run that failed is listed with the first ngspice error or the testbench's own failure line from its run.log.
 
 ## Trim codes at the extremes
 
-PSR and the box-method TC of VREF with TRIM_V held at 0000 and at 1111, beside the code that the 27 C search picks, with nominal devices. Run on 2026-12-25 with:
+PSR and the box-method TC of VREF with TRIM_V held at 0000 and at 1111, beside the code that the 27 C search picks, with nominal devices. Run on 2026-12-26 with:
 
-    signoff sim records/records.toml psr tc --corner slow_cold,fast_hot --samples 0 --at tvfix=-1,0,15 -j 4 --out build/records/codes
+    signoff sim records/records.toml psr tc --corner slow_cold,fast_hot --samples 0 --at tvfix=-1,0,15 -j 8 --out build/records/codes
 
 | testbench | corner | TRIM_V | result | run |
 |---|---|---|---|---|
@@ -25,16 +25,16 @@ PSR and the box-method TC of VREF with TRIM_V held at 0000 and at 1111, beside t
 
 ## Power-up ramps
 
-The supply rises from 0 V to the corner's VDD in 100 ns, 10 us or 10 ms, with nominal devices. Settling is counted from the end of the ramp, into 1 % of the final VREF and output currents (scripts/settle.tcl). VBC is the largest base-collector forward voltage of Q1 and Q2. The 100 ns ramp is the fastest, and its VCE must stay at least 100 mV under the 1.5 V limit of the locked row. Its margin is 827 mV at tt, 738 mV at slow_cold, 962 mV at fast_hot. The margin is 100 mV or more at every corner run. Run on 2026-12-25 with:
+The supply rises from 0 V to the corner's VDD in 100 ns, 10 us or 10 ms, with nominal devices. Settling is counted from the end of the ramp, into 1 % of the final VREF and output currents (scripts/settle.tcl). VBC is the largest base-collector forward voltage of Q1 and Q2. The 100 ns ramp is the fastest, and its VCE must stay at least 100 mV under the 1.5 V limit of the locked row. Its margin is 827 mV at tt, 738 mV at slow_cold, 962 mV at fast_hot. The margin is 100 mV or more at every corner run. Run on 2026-12-26 with:
 
-    signoff sim records/records.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at tramp=1e-7,1e-5,1e-2 -j 4 --out build/records/ramps
+    signoff sim records/records.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at tramp=1e-7,1e-5,1e-2 -j 8 --out build/records/ramps
 
 | corner | ramp | largest VCE (V) | margin under 1.5 V (mV) | largest VBC (V) | settling (us) | run |
 |---|---|---|---|---|---|---|
 | tt | 100 ns | 0.6731 | 827 | 0.1667 | 12.08 | startup/tt_tramp_1e-07 |
 | tt | 10 us | 0.6731 | 827 | 0.1664 | 9.849 | startup/tt_tramp_1e-05 |
 | tt | 10 ms | failed: doAnalyses: TRAN:  Timestep too small; time = 0.0037928, timestep = 1.25e-17: trouble with xdut.xcore.x245:npn13g2_nx_vbic-instance q.xdut.xcore.x245.qnpn13g2 |  |  |  | startup/tt_tramp_0.01 |
-| slow_cold | 100 ns | 0.7617 | 738 | 0.1178 | 21.88 | startup/slow_cold_tramp_1e-07 |
+| slow_cold | 100 ns | 0.7617 | 738 | 0.1177 | 21.88 | startup/slow_cold_tramp_1e-07 |
 | slow_cold | 10 us | 0.7617 | 738 | 0.1168 | 19.96 | startup/slow_cold_tramp_1e-05 |
 | slow_cold | 10 ms | failed: doAnalyses: TRAN:  Timestep too small; time = 0.0068928, timestep = 1.25e-17: trouble with xdut.xcore.x245:npn13g2_nx_vbic-instance q.xdut.xcore.x245.qnpn13g2 |  |  |  | startup/slow_cold_tramp_0.01 |
 | fast_hot | 100 ns | 0.5381 | 962 | 0.2117 | 8.833 | startup/fast_hot_tramp_1e-07 |
@@ -43,48 +43,45 @@ The supply rises from 0 V to the corner's VDD in 100 ns, 10 us or 10 ms, with no
 
 ## Device currents in the core
 
-benches/core_records.sp reads device currents inside bgr_core on the schematic, with nominal devices: the largest clamp current and reverse base-emitter voltage during a 10 us power-up, the largest clamp current over a -40 to 125 C sweep, and the MPA to MPB current ratio at 25 C. Run on 2026-12-25 with:
+benches/core_records.sp reads device currents inside bgr_core on the schematic, with nominal devices: the largest clamp current and reverse base-emitter voltage during a 10 us power-up, the largest clamp current over a -40 to 125 C sweep, and the MPA to MPB current ratio at 25 C. Run on 2026-12-26 with:
 
-    signoff sim records/records.toml core_records --corner tt,slow_cold,fast_hot --schematic -j 4 --out build/records/core
+    signoff sim records/records.toml core_records --corner tt,slow_cold,fast_hot --schematic -j 8 --out build/records/core
 
 | corner | clamp at power-up (uA) | reverse VBE at power-up (V) | clamp over temperature (uA) | MPA/MPB at 25 C | run |
 |---|---|---|---|---|---|
 | tt | 1.872e-08 | -1.709e-54 | 3.694e-06 | 1.0000 | core_records/tt |
-| slow_cold | 4.632e-12 | -1.252e-95 | 1.375e-06 | 1.0000 | core_records/slow_cold |
-| fast_hot | 1.02e-05 | -2.395e-44 | 1.068e-05 | 1.0000 | core_records/fast_hot |
+| slow_cold | 4.632e-12 | -1.251e-95 | 1.375e-06 | 1.0000 | core_records/slow_cold |
+| fast_hot | 1.02e-05 | -2.943e-44 | 1.068e-05 | 1.0000 | core_records/fast_hot |
 
 ## Mismatch samples
 
-tc, iout, pad and startup with 50 mismatch samples at each corner, each sample trimmed at 27 C as on the tester. The draw is seed 1729, the project's own, so these samples are not those of the sign-off rows. Settling is counted from the end of the 10 us ramp. The worst value is judged against the limit of the locked row, and the sigma is that of the samples (n - 1). Run on 2026-12-25 with:
+tc, iout, pad and startup with 50 mismatch samples at each corner, each sample trimmed at 27 C as on the tester. The draw is seed 1729, the project's own, so these samples are not those of the sign-off rows. Settling is counted from the end of the 10 us ramp. The worst value is judged against the limit of the locked row, and the sigma is that of the samples (n - 1). Run on 2026-12-26 with:
 
-    signoff sim records/records.toml tc iout pad startup --corner tt,slow_cold,fast_hot --samples 50 --seed 1729 -j 4 --out build/records/samples
+    signoff sim records/records.toml tc iout pad startup --corner tt,slow_cold,fast_hot --samples 50 --seed 1729 -j 8 --out build/records/samples
 
 Runs are in build/records/samples/spec/BENCH/CORNER_sample_SEED, and the values behind each line in build/records/samples/values.
 
 | figure | corner | limit | samples with a figure | worst | mean | sigma |
 |---|---|---|---|---|---|---|
-| tc.tc_ppm | tt | at most 60 | 49 of 50 | 13.51 | 9.699 | 1.829 |
+| tc.tc_ppm | tt | at most 60 | 50 of 50 | 13.51 | 9.727 | 1.821 |
 | tc.tc_ppm | slow_cold | at most 60 | 50 of 50 | 15.37 | 9.475 | 1.921 |
-| tc.tc_ppm | fast_hot | at most 60 | 49 of 50 | 15.57 | 10.93 | 2.04 |
+| tc.tc_ppm | fast_hot | at most 60 | 50 of 50 | 15.57 | 10.87 | 2.061 |
 | iout.err_pct | tt | at most 5 | 50 of 50 | 1.797 | 1.02 | 0.3693 |
 | iout.err_pct | slow_cold | at most 5 | 50 of 50 | 1.907 | 1.153 | 0.369 |
 | iout.err_pct | fast_hot | at most 5 | 50 of 50 | 2.003 | 1.061 | 0.351 |
-| pad.err_pct | tt | at most 2 | 50 of 50 | 0.828 | 0.4264 | 0.182 |
-| pad.err_pct | slow_cold | at most 2 | 50 of 50 | 0.8972 | 0.4624 | 0.1967 |
-| pad.err_pct | fast_hot | at most 2 | 50 of 50 | 0.7917 | 0.3713 | 0.1496 |
+| pad.err_pct | tt | at most 2 | 50 of 50 | 0.8615 | 0.4513 | 0.1812 |
+| pad.err_pct | slow_cold | at most 2 | 50 of 50 | 0.896 | 0.4696 | 0.1968 |
+| pad.err_pct | fast_hot | at most 2 | 50 of 50 | 0.7911 | 0.3921 | 0.1518 |
 | startup.settle_us | tt | at most 50 | 50 of 50 | 10.25 | 9.857 | 0.17 |
 | startup.settle_us | slow_cold | at most 50 | 50 of 50 | 20.84 | 19.98 | 0.3831 |
-| startup.settle_us | fast_hot | at most 50 | 50 of 50 | 6.586 | 6.43 | 0.06588 |
+| startup.settle_us | fast_hot | at most 50 | 50 of 50 | 6.586 | 6.43 | 0.06587 |
 | startup.vce_max_v | tt | at most 1.5 | 50 of 50 | 0.722 | 0.6809 | 0.01175 |
 | startup.vce_max_v | slow_cold | at most 1.5 | 50 of 50 | 0.8085 | 0.7693 | 0.01128 |
 | startup.vce_max_v | fast_hot | at most 1.5 | 50 of 50 | 0.5875 | 0.5454 | 0.01205 |
 
 ### Samples without a figure
 
-| testbench | corner | sample | figures | reason |
-|---|---|---|---|---|
-| tc | tt | 17290015 | tc_ppm, trim_v_code | Error: Transient op failed, timestep too small |
-| tc | fast_hot | 17290038 | tc_ppm, trim_v_code | Error: Transient op failed, timestep too small |
+Every sample gave every figure.
 
 ### Trim codes
 
@@ -92,9 +89,9 @@ A code range is usable when the mean +- 4 sigma of the chosen codes lies inside 
 
 | code | testbench | corner | samples | mean | sigma | lowest | highest | mean +- 4 sigma | inside 0 to 15 |
 |---|---|---|---|---|---|---|---|---|---|
-| trim_v_code | tc | tt | 49 of 50 | 7.286 | 1.242 | 4 | 10 | 2.319 to 12.25 | yes |
+| trim_v_code | tc | tt | 50 of 50 | 7.26 | 1.242 | 4 | 10 | 2.291 to 12.23 | yes |
 | trim_v_code | tc | slow_cold | 50 of 50 | 6.28 | 1.213 | 3 | 9 | 1.429 to 11.13 | yes |
-| trim_v_code | tc | fast_hot | 49 of 50 | 7.633 | 1.185 | 5 | 11 | 2.893 to 12.37 | yes |
+| trim_v_code | tc | fast_hot | 50 of 50 | 7.64 | 1.174 | 5 | 11 | 2.945 to 12.34 | yes |
 | trim_v_code | iout | tt | 50 of 50 | 7.26 | 1.242 | 4 | 10 | 2.291 to 12.23 | yes |
 | trim_v_code | iout | slow_cold | 50 of 50 | 6.28 | 1.213 | 3 | 9 | 1.429 to 11.13 | yes |
 | trim_v_code | iout | fast_hot | 50 of 50 | 7.64 | 1.174 | 5 | 11 | 2.945 to 12.34 | yes |
@@ -110,9 +107,9 @@ A code range is usable when the mean +- 4 sigma of the chosen codes lies inside 
 
 ## Characteristics
 
-Characteristics of the trimmed circuit that no row of the specification covers, each from a testbench of its own, run once at each corner with nominal devices. Written by `tclsh scripts/records.tcl figures --jobs 3` on 2026-12-25, which runs:
+Characteristics of the trimmed circuit that no row of the specification covers, each from a testbench of its own, run once at each corner with nominal devices. Written by `tclsh scripts/records.tcl figures --jobs 6` on 2026-12-26, which runs:
 
-    signoff sim records/records.toml compliance line noise trims --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/records/figures
+    signoff sim records/records.toml compliance line noise trims --corner tt,slow_cold,fast_hot --samples 0 -j 6 --out build/records/figures
 
 ### Output compliance
 
@@ -177,14 +174,15 @@ The crossings of the specification's ranges of process, supply and temperature t
 | ff_wcs_cold_2v7 | ff | wcs, wcs, wcs | 2.7 | -40 |
 | ff_wcs_hot_3v6 | ff | wcs, wcs, wcs | 3.6 | 125 |
 
-Written by `tclsh scripts/records.tcl crossings --jobs 3` on 2026-12-25, which runs:
+Written by `tclsh scripts/records.tcl crossings --jobs 4` on 2026-12-26, which runs:
 
-    signoff sim records/crossings.toml func psr loops startup events --corner ss_hot_2v7,ss_hot_3v6,ff_cold_2v7,ff_cold_3v6,ff_hot_2v7,ss_cold_3v6,ss_bcs_cold_2v7,ss_bcs_hot_3v6,ff_wcs_cold_2v7,ff_wcs_hot_3v6 -j 3 --out build/records/crossings
+    signoff sim records/crossings.toml func psr pad loops startup events --corner ss_hot_2v7,ss_hot_3v6,ff_cold_2v7,ff_cold_3v6,ff_hot_2v7,ss_cold_3v6,ss_bcs_cold_2v7,ss_bcs_hot_3v6,ff_wcs_cold_2v7,ff_wcs_hot_3v6 -j 4 --out build/records/crossings
 
 | figure | limit | ss_hot_2v7 | ss_hot_3v6 | ff_cold_2v7 | ff_cold_3v6 | ff_hot_2v7 | ss_cold_3v6 | ss_bcs_cold_2v7 | ss_bcs_hot_3v6 | ff_wcs_cold_2v7 | ff_wcs_hot_3v6 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | func.iout_err_pct | at most 5 | 1.311 | 1.291 | 1.244 | 1.239 | 0.5655 | 1.026 | 0.1676 | 0.6836 | 0.9076 | 1.166 |
 | psr.psr_db | at most -60 | -78.41 | -86.86 | -87.03 | -97.54 | -75.3 | -104.1 | -85.54 | -81.86 | -91.99 | -87.98 |
+| pad.err_pct | at most 2 | 0.04211 | 0.09576 | 0.02646 | 0.09478 | 0.08482 | 0.1367 | 0.02776 | 0.08503 | 0.03117 | 0.1012 |
 | loops.pm_brokaw_deg | at least 50 | 74.66 | 74.02 | 66.77 | 66.18 | 68.78 | 71.98 | 67.83 | 69.27 | 71.48 | 72.85 |
 | loops.pm_brokaw_test_deg | at least 50 | 75.07 | 74.42 | 67.19 | 66.59 | 69.21 | 72.36 | 68.28 | 69.71 | 71.84 | 73.22 |
 | loops.pm_cmfb_deg | at least 50 | 82.89 | 83.28 | 83.25 | 83.47 | 83.09 | 83.44 | 83.14 | 83.35 | 83.27 | 83.36 |
@@ -192,6 +190,7 @@ Written by `tclsh scripts/records.tcl crossings --jobs 3` on 2026-12-25, which r
 | loops.ugf_ratio | at least 10 | 253 | 256.3 | 205 | 208 | 202.4 | 261.5 | 200.6 | 200.4 | 263.8 | 262.8 |
 | startup.settle_us | at most 50 | 13.09 | 9.261 | 12.13 | 8.029 | 9.108 | 12.93 | 16.77 | 7.564 | 15.04 | 7.99 |
 | startup.vce_max_v | at most 1.5 | 0.5484 | 0.549 | 0.7555 | 0.7559 | 0.5374 | 0.7621 | 0.7553 | 0.5376 | 0.7619 | 0.5494 |
-| events.vce_max_v | at most 1.5 | 0.6381 | 0.6381 | 0.8279 | 0.8275 | 0.6156 | 0.8467 | 0.8309 | 0.6181 | failed (1) | 0.6341 |
+| events.vce_max_v | at most 1.5 | failed (1) | 0.6381 | failed (2) | 0.8275 | 0.6156 | 0.8467 | 0.8309 | 0.6181 | 0.8432 | 0.6341 |
 
-1. events at ff_wcs_cold_2v7: doAnalyses: TRAN:  Timestep too small; time = 0.000300005, timestep = 2.5e-20: trouble with xdut.xcore.x245:npn13g2_nx_vbic-instance q.xdut.xcore.x245.qnpn13g2
+1. events at ss_hot_2v7: doAnalyses: TRAN:  Timestep too small; time = 0.000200084, timestep = 2.5e-20: trouble with xdut.xcore.x146:npn13g2_nx_vbic-instance q.xdut.xcore.x146.qnpn13g2
+2. events at ff_cold_2v7: doAnalyses: TRAN:  Timestep too small; time = 0.000300005, timestep = 2.5e-20: trouble with xdut.xcore.x245:npn13g2_nx_vbic-instance q.xdut.xcore.x245.qnpn13g2
