@@ -30,7 +30,7 @@ The circuit runs from one supply of 2.7 to 3.6 V on sg13_hv MOS, npn13G2, rppd a
 
 ## Results
 
-The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-25, which took 1043 s on 8 cores (17 minutes, with the layout, the tests, the kit-rule script and the two drawn-block configurations). That run ends in SIGNOFF PASS for all three configurations, with all 30 rows of signoff/bias.toml met and the three planted faults caught. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the model's. bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day and the same circuit. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
+The figures below come from `signoff run signoff/bias.toml` in one run of `bash .ci/run` on a clean clone on 2026-12-26, which took 1121 s on 8 cores (19 minutes, with the layout, the tests, the kit-rule script and the two drawn-block configurations). That run ends in SIGNOFF PASS for all three configurations, with all 30 rows of signoff/bias.toml met and the three planted faults caught. doc/datasheet.md gives the same figures as minimum, typical and maximum, with the model's. bgr_core and amp_main are simulated from their layouts, extracted by signoff with capacitance only, and every other block from its schematic in ip/. The tables call this the extracted core. The schematic columns come from the same testbenches with every block from its schematic, `signoff sim signoff/bias.toml func tc psr iout pad startup events idd loops --schematic` on the same day and the same circuit. Both draw their mismatch samples from the same seeds, but the extracted netlists list their devices in another order, so the sample draws differ between the two columns. Figures without samples are for nominal devices, and because extraction adds capacitance only, their DC figures agree.
 
 At typical (tt: 3.3 V, 27 C), after both trims, extracted core:
 

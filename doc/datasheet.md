@@ -76,7 +76,7 @@ Conditions are the specification's three corners: tt (typical process, 3.3 V, 27
 
 The source column says what was simulated. Extracted means bgr_core and amp_main from their layouts (capacitance only) and every other block from its schematic, schematic means every block from its schematic, and model means the real-number model at the parameters fitted at each corner. The runs are:
 
-- CI: `signoff run signoff/bias.toml` within `bash .ci/run` on a clean clone, 2026-12-25, on the circuit described here.
+- CI: `signoff run signoff/bias.toml` within `bash .ci/run` on a clean clone, 2026-12-26, on the circuit described here.
 - figures: `tclsh scripts/records.tcl figures` on 2026-12-26 (`make figures`), nominal devices, section Characteristics of doc/records.md.
 - design review: ngspice sweeps of the sinks block alone with an ideal reference current, run for the review of the open-pad hold and the output range (doc/design_review.rst), not kept in the project.
 
