@@ -67,7 +67,7 @@ xp20 atest gvb vi vdd sg13_hv_pmos w=1u l=0.4u ; small, ron is negligible here
 * A transmission gate, because an NMOS alone stops a body-affected threshold below vdd,
 * where the copy sink would see a lower drain voltage than an output at the same pin voltage.
 xn21 atest gc copy vss sg13_hv_nmos w=10u l=0.5u ; 180 ohm at 20 uA
-xp22 atest gcp copy vdd sg13_hv_pmos w=10u l=0.4u ; carries the path where xn21 runs out of gate drive
+xp22 atest gcp copy vdd sg13_hv_pmos w=10u l=0.4u ; carries the path where xn21 runs out of gate drive, gate drop under 35 mv at 20 ua
 xp23 gcp gc0 vdd vdd sg13_hv_pmos w=0.5u l=4u ; weak, slow edge as gc
 xn24 gcp gc0 vss vss sg13_hv_nmos w=0.5u l=8u ; weak, slow edge as gc
 
