@@ -19,7 +19,7 @@ test:
 	vvp -n build/model/bias_model_tb.vvp
 
 # the whole circuit at one corner: VREF and the four output currents after both trims
-main:
+main: build/gds/bgr_core.gds build/gds/amp_main.gds build/gds/atest_pad.gds
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
 # the zero-TC VREF at 27 C from the tc testbench, written to ip/bias_target.sp
