@@ -64,9 +64,14 @@ while k < 16
 end
 alterparam ticode = $&icode
 let vtop = v(vdd)[0]
+if vcode < 0 | icode < 0
+  let failed = 1
+  echo "pad: a trim search gave no code"
+end
 
 * copy mode at the corner temperature, pad and outputs swept together from 0.5 V to vdd
-* The pad current leaves out the 1 nA/V of the tester's voltmeter.
+* The pad current leaves out the 1 nA/V of the tester's voltmeter. Behind 1 ohm against the
+* outputs' 100 ohm, the pad sits 2 mV above their pins, under 0.01 % of copy current.
 reset
 dc vline 0.5 $&vtop 0.05
 let points = length(v(hline))
